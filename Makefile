@@ -1,0 +1,39 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := pad_esd tgate buffer bias
+NETLISTS := $(CELLS:%=build/%.spice)
+RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+.PHONY: all netlists rtl test pulse clean sequencer-timing
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/%.spice: xschem/%.sch | build
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build -N $*.spice $<
+	grep -q '^\.subckt $* ' $@
+
+rtl: build/sequencer.vvp
+
+build/sequencer.vvp: $(RTL) | build
+	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL)
+
+build:
+	mkdir -p build $(HOME)/.xschem
+
+test: all
+	python3 -m pytest -q tests
+
+pulse: all
+	signoff sim signoff/bruinputmux.toml pulse --corner tt
+
+clean:
+	rm -rf build
+
+build/sequencer_tb.vvp: rtl/clock_gate.sv rtl/sequencer.sv tests/sequencer_tb.sv | build
+	iverilog -g2012 -o $@ $^
+
+sequencer-timing: build/sequencer_tb.vvp
+	vvp -n $<

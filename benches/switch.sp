@@ -1,0 +1,65 @@
+channel switch and pad characterisation
+.include spice/channel.spice
+.include spice/mux.spice
+
+vsup vdd 0 {vdd}
+
+* on resistance, muxo held 1 mV above the input
+xon inon muxoon swon vdd 0 channel
+vswon swon 0 {vdd}
+vinon inon 0 0.5
+vdelta muxoon inon 1m
+
+* off switch
+xoff aoff boff enoff vdd 0 tgate
+venoff enoff 0 0
+vaoff aoff 0 0.25
+vboff boff 0 0.75
+
+* pin leakage, switch on and muxo left to the channel
+xleak inleak muxoleak swleak vdd 0 channel
+vswleak swleak 0 {vdd}
+vinleak inleak 0 0.5
+
+* pin capacitance, switch off
+xcap incap muxocap swcap vdd 0 channel
+vswcap swcap 0 0
+vincap incap 0 dc 0.5 ac 1
+vmuxocap muxocap 0 0.5
+
+* muxo capacitance of the mux alone, every switch off, buffer not included
+xmux vin vin vin vin vin vin vin vin vin muxo 0 0 0 0 0 0 0 0 0 vdd 0 mux
+vinmux vin 0 0.5
+vmuxo muxo 0 dc 0.5 ac 1
+
+.control
+dc vinon 0.25 0.75 0.01
+let ron = (v(muxoon) - v(xon.core)) / abs(i(vdelta))
+meas dc ronmax max ron
+let ron_kohm = ronmax / 1k
+set ron_kohm = $&ron_kohm
+
+op
+set ioff1 = $&i(vboff)
+alter vaoff dc = 0.75
+alter vboff dc = 0.25
+op
+compose ioff values $ioff1 $&i(vboff)
+let ioff_na = vecmax(abs(ioff)) / 1n
+set ioff_na = $&ioff_na
+
+dc vinleak 0.25 0.75 0.5
+let dleak_na = abs(i(vinleak)[1] - i(vinleak)[0]) / 1n
+set dleak_na = $&dleak_na
+
+ac lin 1 1meg 1meg
+let cpin_pf = abs(imag(i(vincap))) / (2 * pi * 1meg) / 1p
+let cmuxo_pf = abs(imag(i(vmuxo))) / (2 * pi * 1meg) / 1p
+
+echo ron_kohm = $ron_kohm
+echo ioff_na = $ioff_na
+echo dleak_na = $dleak_na
+echo cpin_pf = $&cpin_pf
+echo cmuxo_pf = $&cmuxo_pf
+.endc
+.end

@@ -1,0 +1,136 @@
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int BIAS_WAIT = 32,
+    parameter int BUFFER_WAIT = 16,
+    parameter int SETTLE_WAIT = 4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic [2:0] sel,
+    output logic [7:0] sw,
+    output logic       pre,
+    output logic       en_bias,
+    output logic       en_buf,
+    output logic       ready
+);
+
+    typedef enum logic [2:0] {
+        WAKE_SYNC,
+        WAKE_BIAS,
+        WAKE_BUFFER,
+        BREAK,
+        PRECHARGE,
+        SETTLE,
+        CONNECTED
+    } state_t;
+
+    localparam int COUNT_BITS = $clog2(BIAS_WAIT + 1);
+
+    // pd and reset act asynchronously and only ever open switches
+    logic sleep;
+    assign sleep = pd | ~rst_n;
+
+    logic gated_clk;
+
+    clock_gate icg (
+        .clk      (clk),
+        .enable   (~sleep),
+        .gated_clk(gated_clk)
+    );
+
+    // wake-up synchroniser
+    // The clears are released at any time relative to clk, and a runt pulse
+    // from the gate can reach the flops, so the state machine is held in its
+    // reset state until the release has passed through two flops.
+    logic [1:0] awake_sync;
+
+    always_ff @(posedge gated_clk or posedge sleep) begin
+        if (sleep) awake_sync <= 2'b00;
+        else awake_sync <= {awake_sync[0], 1'b1};
+    end
+
+    logic awake;
+    assign awake = awake_sync[1];
+
+    // channel control
+    state_t                  state;
+    logic [COUNT_BITS-1:0]   count;
+    logic [2:0]              channel;
+
+    always_ff @(posedge gated_clk or posedge sleep) begin
+        if (sleep) begin
+            state   <= WAKE_SYNC;
+            count   <= '0;
+            channel <= '0;
+            sw      <= '0;
+            en_bias <= 1'b0;
+            en_buf  <= 1'b0;
+        end else if (!awake) begin
+            state   <= WAKE_SYNC;
+            count   <= '0;
+            sw      <= '0;
+            en_bias <= 1'b0;
+            en_buf  <= 1'b0;
+        end else begin
+            case (state)
+                WAKE_SYNC: begin
+                    en_bias <= 1'b1;
+                    count   <= '0;
+                    state   <= WAKE_BIAS;
+                end
+
+                WAKE_BIAS: begin
+                    count <= count + 1'b1;
+                    if (count == COUNT_BITS'(BIAS_WAIT - 1)) begin
+                        en_buf <= 1'b1;
+                        count  <= '0;
+                        state  <= WAKE_BUFFER;
+                    end
+                end
+
+                WAKE_BUFFER: begin
+                    count <= count + 1'b1;
+                    if (count == COUNT_BITS'(BUFFER_WAIT - 1)) begin
+                        channel <= sel;
+                        state   <= BREAK;
+                    end
+                end
+
+                BREAK: state <= PRECHARGE;
+
+                PRECHARGE: begin
+                    sw[channel] <= 1'b1;
+                    count       <= '0;
+                    state       <= SETTLE;
+                end
+
+                SETTLE: begin
+                    count <= count + 1'b1;
+                    if (count == COUNT_BITS'(SETTLE_WAIT - 1)) state <= CONNECTED;
+                end
+
+                CONNECTED: begin
+                    if (sel != channel) begin
+                        sw      <= '0;
+                        channel <= sel;
+                        state   <= BREAK;
+                    end
+                end
+
+                default: state <= WAKE_SYNC;
+            endcase
+        end
+    end
+
+    // precharge runs on the falling edge, half a cycle clear of each switch edge
+    always_ff @(negedge gated_clk or posedge sleep) begin
+        if (sleep) pre <= 1'b0;
+        else pre <= awake && state == BREAK;
+    end
+
+    // ready drops as soon as sel moves away from the connected channel
+    assign ready = (state == CONNECTED) & (sel == channel) & awake & ~sleep;
+
+endmodule

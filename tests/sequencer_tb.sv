@@ -1,0 +1,89 @@
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    localparam real PERIOD = 62.5;
+
+    logic       clk = 0;
+    logic       rst_n = 1;
+    logic       pd = 0;
+    logic [2:0] sel = 0;
+    logic [7:0] sw;
+    logic       pre, en_bias, en_buf, ready;
+    int         errors = 0;
+
+    sequencer dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    task automatic check(input bit condition, input string what);
+        if (!condition) begin
+            errors++;
+            $display("FAIL at %0t: %s", $time, what);
+        end
+    endtask
+
+    // break before make, every half cycle
+    always @(sw or pre) begin
+        #1;
+        check((sw & (sw - 8'd1)) == 0 && !(pre && sw != 0), "two switches on together");
+    end
+
+    realtime edge_n;
+
+    initial begin
+        #5 rst_n = 0;
+        repeat (2) @(posedge clk);
+        #10 rst_n = 1;
+
+        wait (en_bias);
+        check(!en_buf && sw == 0, "buffer or switch on with the bias");
+        repeat (32) @(posedge clk);
+        #1 check(en_buf, "buffer enabled 32 cycles after the bias");
+        wait (ready);
+        check(sw == 8'b0000_0001, "channel 0 connected after wake-up");
+
+        // a change from channel 0 to channel 5
+        @(posedge clk);
+        #20 sel = 5;
+        #1 check(!ready, "ready still high after sel moved");
+        @(posedge clk);
+        edge_n = $realtime;
+        #1 check(sw == 0, "old switch open at edge n");
+        @(negedge clk);
+        #1 check(pre, "precharge at n + 0.5");
+        @(posedge clk);
+        #1 check(pre && sw == 0, "precharge held through n + 1");
+        @(negedge clk);
+        #1 check(!pre, "precharge off at n + 1.5");
+        @(posedge clk);
+        #1 check(sw == 8'b0010_0000, "channel 5 connected at n + 2");
+        check(!ready, "ready before settling");
+        repeat (3) @(posedge clk);
+        #1 check(!ready, "ready before n + 6");
+        @(posedge clk);
+        #1 check(ready, "ready at n + 6");
+
+        // power-down with the clock stopped clears everything at once
+        #5 pd = 1;
+        #1 check(sw == 0 && !pre && !en_buf && !en_bias && !ready, "power-down without a clock edge");
+
+        // pd released close to a rising edge wakes up all the same
+        repeat (3) @(posedge clk);
+        #(PERIOD - 0.1) pd = 0;
+        wait (ready);
+        check(sw == 8'b0010_0000, "channel 5 connected after the second wake-up");
+
+        if (errors == 0) $display("sequencer timing: PASS");
+        else $display("sequencer timing: %0d FAILED", errors);
+        $display("timing_failures = %0d", errors);
+        $finish;
+    end
+
+    initial begin
+        #20us;
+        $display("sequencer timing: FAILED, time-out");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from analysis import chanoffset, inl, pulse, settle, wakeup
+from analysis.measure import MeasureError
+
+LSB = 0.5 / 1024
+
+
+def pulse_record(levels):
+    """Hold voltage stepping through levels, one track fall per level."""
+    time = np.linspace(0, len(levels) * 1e-6, len(levels) * 1000 + 1)
+    hold = np.zeros_like(time)
+    track = np.zeros_like(time)
+    for index, level in enumerate(levels):
+        window = (time >= index * 1e-6) & (time < (index + 1) * 1e-6)
+        hold[window] = level
+        track[window & (time < index * 1e-6 + 0.5e-6)] = 1.8
+    return time, hold, track
+
+
+def test_pulse_codes_and_spread():
+    levels = []
+    for change in range(pulse.CHANGES):
+        base = 0.75 if change % 2 == 0 else 0.25
+        levels += [base - 0.5 * LSB, base + 0.5 * LSB, base + 0.5 * LSB]
+    levels[4] += 2 * LSB
+    time, hold, track = pulse_record(levels)
+    groups = pulse.conversions(time, hold, track)
+    assert groups[0] == [1023, 1024, 1024]
+    assert groups[1] == [-1, 2, 0]
+    assert max(max(group) - min(group) for group in groups) == 3
+
+
+def test_pulse_refuses_a_short_record():
+    time, hold, track = pulse_record([0.5] * (pulse.CHANGES * pulse.CONVERSIONS - 1))
+    with pytest.raises(MeasureError):
+        pulse.conversions(time, hold, track)
+
+
+def test_pulse_main_fails_without_its_file(tmp_path):
+    with pytest.raises(MeasureError):
+        pulse.main(str(tmp_path))
+
+
+def switch_drives(time, order, slot):
+    """One switch closed in each slot, opening 100 ns before the slot ends."""
+    drives = {f"v(sw{channel})": np.zeros_like(time) for channel in range(chanoffset.CHANNELS)}
+    for index, channel in enumerate(order):
+        window = (time >= index * slot + 100e-9) & (time < (index + 1) * slot - 100e-9)
+        drives[f"v(sw{channel})"][window] = 1.8
+    return drives
+
+
+def test_chanoffset_uses_all_sixteen_readings():
+    slot = 1e-6
+    order = list(range(8)) * 2
+    time = np.linspace(0, 16 * slot - 150e-9, 160000)
+    columns = switch_drives(time, order, slot)
+    out = np.zeros_like(time)
+    errors = []
+    for index, channel in enumerate(order):
+        low = index < 8
+        window = (time >= index * slot) & (time < (index + 1) * slot)
+        for other in range(8):
+            level = (0.25 if low else 0.75) if other == channel else (0.75 if low else 0.25)
+            columns.setdefault(f"v(src{other})", np.zeros_like(time))[window] = level
+        error = (0.1e-3 if low else -0.3e-3) + 1e-6 * channel
+        errors.append(error)
+        out[window] = (0.25 if low else 0.75) + error
+    columns["v(out)"] = out
+    readings = chanoffset.readings(time, columns)
+    assert [reading[0] for reading in readings] == order
+    assert [reading[2] for reading in readings] == pytest.approx(errors, abs=1e-9)
+    spread = max(r[2] for r in readings) - min(r[2] for r in readings)
+    assert spread == pytest.approx(0.4e-3 + 7e-6, rel=1e-3)
+
+
+def test_chanoffset_refuses_two_closed_switches():
+    slot = 1e-6
+    time = np.linspace(0, 2 * slot, 20000)
+    columns = switch_drives(time, [0, 1], slot)
+    columns["v(sw1)"][:] = 1.8
+    columns["v(out)"] = np.zeros_like(time)
+    for channel in range(8):
+        columns[f"v(src{channel})"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        chanoffset.readings(time, columns)
+
+
+def test_inl_sweeps_split_in_two():
+    time = np.linspace(0, 22e-6, 22001)
+    step = np.floor(time / 1e-6).astype(int)
+    step[-1] = 21
+    source = 0.25 + 0.05 * (step % 11)
+    out = source + 1e-3 * (step >= 11)
+    first, second = inl.sweeps(time, source, out)
+    assert [point[0] for point in first] == pytest.approx([0.25 + 0.05 * index for index in range(11)])
+    assert second[0][1] == pytest.approx(0.251)
+    with pytest.raises(MeasureError):
+        inl.sweeps(time[:15000], source[:15000], out[:15000])
+
+
+def test_settle_connects_need_both_changes():
+    time = np.linspace(0, 10e-6, 10001)
+    sw0 = np.where((time < 5e-6) | (time > 7.6e-6), 1.8, 0.0)
+    sw0[time < 3.4e-6] = 0
+    sw1 = np.where((time > 5.2e-6) & (time < 7.5e-6), 1.8, 0.0)
+    connects = settle.connects(time, {"v(sw0)": sw0, "v(sw1)": sw1}, 0.9)
+    assert connects["up"] == pytest.approx(5.2e-6, abs=2e-9)
+    assert connects["down"] == pytest.approx(7.6e-6, abs=2e-9)
+    with pytest.raises(MeasureError):
+        settle.connects(time, {"v(sw0)": sw0, "v(sw1)": np.zeros_like(time)}, 0.9)
+
+
+def test_wakeup_from_the_fall_of_pd(tmp_path, capsys):
+    time = np.linspace(0, 10e-6, 100001)
+    pd = np.where(time < 1e-6, 1.8, 0.0)
+    out = np.where(time < 4e-6, 0.0, 0.75)
+    path = tmp_path / "wakeup.txt"
+    with open(path, "w") as handle:
+        handle.write("time v(out) v(pd)\n")
+        for row in zip(time, out, pd):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    wakeup.main(str(tmp_path))
+    assert "wakeup_us = 3" in capsys.readouterr().out

@@ -1,0 +1,216 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -200 80 0 0 {name=p3 lab=out}
+C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=ibias}
+C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=en}
+C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MREF L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l2 lab=ibias}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l3 lab=ibias}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l4 lab=vdd}
+T {reference diode, 2.5 ua a finger} 60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MTAIL L=1 W=65 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l6 lab=tail}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l7 lab=ibias}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
+T {3.25x ref, no more than the sinks} 380 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 0 0 0 {name=MLOAD L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 -30 0 1 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 760 30 0 1 {name=l10 lab=out}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l11 lab=ibias}
+C {devices/lab_pin.sym} 760 0 0 1 {name=l12 lab=vdd}
+T {about 64 ua, short for low drain cap} 700 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 0 0 0 {name=MSRCN L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -30 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 1080 30 0 1 {name=l14 lab=vbn}
+C {devices/lab_pin.sym} 1040 0 0 0 {name=l15 lab=ibias}
+C {devices/lab_pin.sym} 1080 0 0 1 {name=l16 lab=vdd}
+T {feeds vbn diode} 1020 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 0 0 0 {name=MSRCC L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -30 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1400 30 0 1 {name=l18 lab=vcn}
+C {devices/lab_pin.sym} 1360 0 0 0 {name=l19 lab=ibias}
+C {devices/lab_pin.sym} 1400 0 0 1 {name=l20 lab=vdd}
+T {feeds vcn diode} 1340 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=MINP L=0.8 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l21 lab=tail}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l22 lab=foldp}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l23 lab=inp}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l24 lab=tail}
+T {240 um2 for offset, weak inversion} 1660 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 0 0 0 {name=MINN L=0.8 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -30 0 1 {name=l25 lab=tail}
+C {devices/lab_pin.sym} 2040 30 0 1 {name=l26 lab=foldn}
+C {devices/lab_pin.sym} 2000 0 0 0 {name=l27 lab=inn}
+C {devices/lab_pin.sym} 2040 0 0 1 {name=l28 lab=tail}
+T {240 um2 for offset, weak inversion} 1980 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 260 0 0 {name=MBN L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l29 lab=vbn}
+C {devices/lab_pin.sym} 120 290 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 80 260 0 0 {name=l31 lab=vbn}
+C {devices/lab_pin.sym} 120 260 0 1 {name=l32 lab=vss}
+T {sink bias diode} 60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MSINKP L=4 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 230 0 1 {name=l33 lab=foldp}
+C {devices/lab_pin.sym} 440 290 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 400 260 0 0 {name=l35 lab=vbn}
+C {devices/lab_pin.sym} 440 260 0 1 {name=l36 lab=vss}
+T {pair half plus 13 ua, long for match} 380 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 260 0 0 {name=MSINKN L=4 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 230 0 1 {name=l37 lab=foldn}
+C {devices/lab_pin.sym} 760 290 0 1 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 720 260 0 0 {name=l39 lab=vbn}
+C {devices/lab_pin.sym} 760 260 0 1 {name=l40 lab=vss}
+T {pair half plus 13 ua, long for match} 700 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 260 0 0 {name=MSRCP L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 230 0 1 {name=l41 lab=vcp}
+C {devices/lab_pin.sym} 1080 290 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 1040 260 0 0 {name=l43 lab=vbn}
+C {devices/lab_pin.sym} 1080 260 0 1 {name=l44 lab=vss}
+T {feeds vcp stack} 1020 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 260 0 0 {name=MCN L=5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 230 0 1 {name=l45 lab=vcn}
+C {devices/lab_pin.sym} 1400 290 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 1360 260 0 0 {name=l47 lab=vcn}
+C {devices/lab_pin.sym} 1400 260 0 1 {name=l48 lab=vss}
+T {narrow diode, folds near 0.2 v} 1340 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 260 0 0 {name=MCASP L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l49 lab=stage1}
+C {devices/lab_pin.sym} 1720 290 0 1 {name=l50 lab=foldp}
+C {devices/lab_pin.sym} 1680 260 0 0 {name=l51 lab=vcn}
+C {devices/lab_pin.sym} 1720 260 0 1 {name=l52 lab=vss}
+T {common gate} 1660 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 260 0 0 {name=MCASN L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 230 0 1 {name=l53 lab=mirror}
+C {devices/lab_pin.sym} 2040 290 0 1 {name=l54 lab=foldn}
+C {devices/lab_pin.sym} 2000 260 0 0 {name=l55 lab=vcn}
+C {devices/lab_pin.sym} 2040 260 0 1 {name=l56 lab=vss}
+T {common gate} 1980 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 520 0 0 {name=MCP L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 490 0 1 {name=l57 lab=vcpx}
+C {devices/lab_pin.sym} 120 550 0 1 {name=l58 lab=vcp}
+C {devices/lab_pin.sym} 80 520 0 0 {name=l59 lab=vcp}
+C {devices/lab_pin.sym} 120 520 0 1 {name=l60 lab=vdd}
+T {cascode replica} 60 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 520 0 0 {name=MCPT L=8 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 490 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 440 550 0 1 {name=l62 lab=vcpx}
+C {devices/lab_pin.sym} 400 520 0 0 {name=l63 lab=vcp}
+C {devices/lab_pin.sym} 440 520 0 1 {name=l64 lab=vdd}
+T {weak top sets mirror vsd} 380 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 520 0 0 {name=MPCP L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 760 490 0 1 {name=l65 lab=topp}
+C {devices/lab_pin.sym} 760 550 0 1 {name=l66 lab=stage1}
+C {devices/lab_pin.sym} 720 520 0 0 {name=l67 lab=vcp}
+C {devices/lab_pin.sym} 760 520 0 1 {name=l68 lab=vdd}
+T {cascode} 700 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 520 0 0 {name=MPCN L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1080 490 0 1 {name=l69 lab=topn}
+C {devices/lab_pin.sym} 1080 550 0 1 {name=l70 lab=mirror}
+C {devices/lab_pin.sym} 1040 520 0 0 {name=l71 lab=vcp}
+C {devices/lab_pin.sym} 1080 520 0 1 {name=l72 lab=vdd}
+T {cascode} 1020 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 520 0 0 {name=MMIRP L=2.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1400 490 0 1 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 1400 550 0 1 {name=l74 lab=topp}
+C {devices/lab_pin.sym} 1360 520 0 0 {name=l75 lab=mirror}
+C {devices/lab_pin.sym} 1400 520 0 1 {name=l76 lab=vdd}
+T {w/l 1, small for the mirror pole} 1340 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=MMIRN L=2.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 490 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 1720 550 0 1 {name=l78 lab=topn}
+C {devices/lab_pin.sym} 1680 520 0 0 {name=l79 lab=mirror}
+C {devices/lab_pin.sym} 1720 520 0 1 {name=l80 lab=vdd}
+T {w/l 1, small for the mirror pole} 1660 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 520 0 0 {name=MDRV L=0.5 W=44 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 490 0 1 {name=l81 lab=out}
+C {devices/lab_pin.sym} 2040 550 0 1 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 2000 520 0 0 {name=l83 lab=stage1}
+C {devices/lab_pin.sym} 2040 520 0 1 {name=l84 lab=vss}
+T {common source, gm2 1.1 ms} 1980 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 780 0 0 {name=MENP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 750 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 120 810 0 1 {name=l86 lab=enb}
+C {devices/lab_pin.sym} 80 780 0 0 {name=l87 lab=en}
+C {devices/lab_pin.sym} 120 780 0 1 {name=l88 lab=vdd}
+T {en inverter} 60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=MENN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 750 0 1 {name=l89 lab=enb}
+C {devices/lab_pin.sym} 440 810 0 1 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 400 780 0 0 {name=l91 lab=en}
+C {devices/lab_pin.sym} 440 780 0 1 {name=l92 lab=vss}
+T {en inverter} 380 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 780 0 0 {name=MOFFREF L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 750 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 760 810 0 1 {name=l94 lab=ibias}
+C {devices/lab_pin.sym} 720 780 0 0 {name=l95 lab=en}
+C {devices/lab_pin.sym} 760 780 0 1 {name=l96 lab=vdd}
+T {off clamp} 700 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 780 0 0 {name=MOFFCP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 750 0 1 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 1080 810 0 1 {name=l98 lab=vcp}
+C {devices/lab_pin.sym} 1040 780 0 0 {name=l99 lab=en}
+C {devices/lab_pin.sym} 1080 780 0 1 {name=l100 lab=vdd}
+T {off clamp} 1020 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 780 0 0 {name=MOFFMIR L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 750 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1400 810 0 1 {name=l102 lab=mirror}
+C {devices/lab_pin.sym} 1360 780 0 0 {name=l103 lab=en}
+C {devices/lab_pin.sym} 1400 780 0 1 {name=l104 lab=vdd}
+T {off clamp} 1340 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 780 0 0 {name=MOFFBN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 750 0 1 {name=l105 lab=vbn}
+C {devices/lab_pin.sym} 1720 810 0 1 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 1680 780 0 0 {name=l107 lab=enb}
+C {devices/lab_pin.sym} 1720 780 0 1 {name=l108 lab=vss}
+T {off clamp} 1660 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 780 0 0 {name=MOFFCN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 750 0 1 {name=l109 lab=vcn}
+C {devices/lab_pin.sym} 2040 810 0 1 {name=l110 lab=vss}
+C {devices/lab_pin.sym} 2000 780 0 0 {name=l111 lab=enb}
+C {devices/lab_pin.sym} 2040 780 0 1 {name=l112 lab=vss}
+T {off clamp} 1980 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1040 0 0 {name=MOFFST L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1010 0 1 {name=l113 lab=stage1}
+C {devices/lab_pin.sym} 120 1070 0 1 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 80 1040 0 0 {name=l115 lab=enb}
+C {devices/lab_pin.sym} 120 1040 0 1 {name=l116 lab=vss}
+T {off clamp} 60 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1340 0 0 {name=RZ W=0.69 L=7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 1310 0 1 {name=l117 lab=stage1}
+C {devices/lab_pin.sym} 100 1370 0 1 {name=l118 lab=zero}
+C {devices/lab_pin.sym} 80 1340 0 0 {name=l119 lab=vss}
+T {nulling resistor, about 3.7 k} 60 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1340 0 0 {name=CC model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1310 0 1 {name=l120 lab=zero}
+C {devices/lab_pin.sym} 420 1370 0 1 {name=l121 lab=out}
+T {miller cap 2.2 pf} 380 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 740 1340 0 0 {name=CW1 m=1 value=10f}
+C {devices/lab_pin.sym} 740 1310 0 1 {name=l122 lab=foldp}
+C {devices/lab_pin.sym} 740 1370 0 1 {name=l123 lab=vss}
+T {wire load} 700 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1060 1340 0 0 {name=CW2 m=1 value=10f}
+C {devices/lab_pin.sym} 1060 1310 0 1 {name=l124 lab=foldn}
+C {devices/lab_pin.sym} 1060 1370 0 1 {name=l125 lab=vss}
+T {wire load} 1020 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1380 1340 0 0 {name=CW3 m=1 value=10f}
+C {devices/lab_pin.sym} 1380 1310 0 1 {name=l126 lab=stage1}
+C {devices/lab_pin.sym} 1380 1370 0 1 {name=l127 lab=vss}
+T {wire load} 1340 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 1340 0 0 {name=CW4 m=1 value=10f}
+C {devices/lab_pin.sym} 1700 1310 0 1 {name=l128 lab=tail}
+C {devices/lab_pin.sym} 1700 1370 0 1 {name=l129 lab=vss}
+T {wire load} 1660 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2020 1340 0 0 {name=CW5 m=1 value=20f}
+C {devices/lab_pin.sym} 2020 1310 0 1 {name=l130 lab=out}
+C {devices/lab_pin.sym} 2020 1370 0 1 {name=l131 lab=vss}
+T {wire load} 1980 1390 0 0 0.2 0.2 {}
