@@ -4,7 +4,7 @@ noise of channel 0 in track mode, sampled on 2 pF
 * klu breaks .noise
 .options sparse
 
-vsrc0 src0 0 0.5
+vsrc0 src0 0 0.5 ac 1
 vsrc1 src1 0 0.25
 vsrc2 src2 0 0.75
 vsrc3 src3 0 0.25
