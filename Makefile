@@ -3,8 +3,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pad_esd tgate buffer bias
 NETLISTS := $(CELLS:%=build/%.spice)
 RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
+VENV := build/venv
+PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 
-.PHONY: all netlists rtl test pulse clean sequencer-timing
+# the measurement scripts that signoff runs take python3 from the path
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlists rtl venv test pulse clean sequencer-timing
 
 all: netlists rtl
 
@@ -23,11 +28,18 @@ build/sequencer.vvp: $(RTL) | build
 build:
 	mkdir -p build $(HOME)/.xschem
 
-test: all
-	python3 -m pytest -q tests
+venv: $(VENV)/ready
 
-pulse: all
-	signoff sim signoff/bruinputmux.toml pulse --corner tt
+$(VENV)/ready: requirements.txt | build
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: all venv
+	$(VENV)/bin/python -m pytest -q tests
+
+pulse: all venv
+	signoff sim signoff/bruinputmux.toml pulse --corner tt; status=$$?; cat $(PULSE_LOG); exit $$status
 
 clean:
 	rm -rf build

@@ -117,6 +117,13 @@ def spread(values):
     return max(values) - min(values)
 
 
+def saturation_margin(vds, vdsat):
+    """Drain-source voltage above saturation, for either device type."""
+    if not (math.isfinite(vds) and math.isfinite(vdsat)):
+        raise MeasureError("saturation margin of a non-finite voltage")
+    return abs(vds) - abs(vdsat)
+
+
 def endpoint_inl(inputs, outputs):
     """Largest distance of outputs from the line through the first and last points."""
     if len(inputs) != len(outputs) or len(inputs) < 3:

@@ -32,7 +32,13 @@ vtrack track 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save out src0
+save @m.xdut.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xbuf.xminn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbuf.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xbuf.xmtail.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbuf.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.5n 21.6u
 wrdata inl.txt v(out) v(src0)
++ @m.xdut.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xbuf.xminn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbuf.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xbuf.xmtail.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbuf.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from analysis.measure import (MeasureError, code_spread, crossings, endpoint_inl, plateau_ends,
-                              quantise, read_wrdata, settling_time, spread, value_at)
+                              quantise, read_wrdata, saturation_margin, settling_time, spread, value_at)
 
 LSB = 0.5 / 1024
 
@@ -131,3 +131,11 @@ def test_read_wrdata_refuses_missing_garbled_and_wrong_columns(tmp_path):
     write_table(path, ["v(a)"], [[0, 1e-9], [0.1, 0.2]])
     with pytest.raises(MeasureError):
         read_wrdata(str(path), ["v(b)"])
+
+
+def test_saturation_margin_of_both_device_types():
+    assert saturation_margin(-0.70, -0.06) == pytest.approx(0.64)
+    assert saturation_margin(0.20, 0.10) == pytest.approx(0.10)
+    assert saturation_margin(0.05, 0.10) == pytest.approx(-0.05)
+    with pytest.raises(MeasureError):
+        saturation_margin(float("nan"), 0.1)

@@ -101,6 +101,45 @@ def test_inl_sweeps_split_in_two():
         inl.sweeps(time[:15000], source[:15000], out[:15000])
 
 
+def margin_columns(time, source, pair_plus, pair_minus, tail):
+    columns = {"v(src0)": source, "v(out)": source}
+    for name, (vds, vdsat) in (("pair_plus", pair_plus), ("pair_minus", pair_minus), ("tail", tail)):
+        columns[f"{inl.DEVICES[name]}[vds]"] = np.full_like(time, vds)
+        columns[f"{inl.DEVICES[name]}[vdsat]"] = np.full_like(time, vdsat)
+    return columns
+
+
+def test_inl_margins_pick_the_worse_pair_device_in_both_orders():
+    time = np.linspace(0, 22e-6, 22001)
+    step = np.floor(time / 1e-6).astype(int)
+    step[-1] = 21
+    source = 0.25 + 0.05 * (step % 11)
+    for first, second in (((-0.70, -0.06), (-0.30, -0.06)), ((-0.30, -0.06), (-0.70, -0.06))):
+        columns = margin_columns(time, source, first, second, (0.9, 0.12))
+        result = inl.sweep_end_margins(time, columns)
+        assert result["low"][0] == pytest.approx(0.24)
+        assert result["high"][1] == pytest.approx(0.78)
+
+
+def test_inl_margin_goes_negative_out_of_saturation():
+    time = np.linspace(0, 22e-6, 22001)
+    step = np.floor(time / 1e-6).astype(int)
+    step[-1] = 21
+    source = 0.25 + 0.05 * (step % 11)
+    columns = margin_columns(time, source, (-0.05, -0.10), (-0.70, -0.06), (0.9, 0.12))
+    assert inl.sweep_end_margins(time, columns)["low"][0] == pytest.approx(-0.05)
+
+
+def test_inl_main_fails_without_the_margin_columns(tmp_path):
+    time = np.linspace(0, 22e-6, 2201)
+    with open(tmp_path / "inl.txt", "w") as handle:
+        handle.write("time v(out) v(src0)\n")
+        for when in time:
+            handle.write(f"{when:.9e} 0.5 0.5\n")
+    with pytest.raises(MeasureError):
+        inl.main(str(tmp_path))
+
+
 def test_settle_connects_need_both_changes():
     time = np.linspace(0, 10e-6, 10001)
     sw0 = np.where((time < 5e-6) | (time > 7.6e-6), 1.8, 0.0)
