@@ -32,3 +32,39 @@ False pin current
 
 Switch resistance did not follow the PMOS width
    At ss_cold the channel switch measured 9 kOhm with a 4 um nfet, and widening the pfet changed nothing. With body effect the pfet's threshold is about -1.16 V at tt, so it is off over the whole 0.25 to 0.75 V range at every corner and only the nfet conducts. The nfet went to 18 um (1.72 kOhm at ss_cold and 0.75 V), and the pfet stays at half that width to keep ``muxo`` small.
+
+Buffer
+------
+
+Slew rate short at ss_cold
+   A half-range step slewed at 5.5 V/us at ss_cold, against a budget of 7 V/us. Slewing is set by the tail current into the compensation capacitor. The tail went to 32.5 uA, which gave 7.07 V/us or more.
+
+Second stage over its budget
+   The output stage's current source drew 127 uA, which left no room in the buffer's 150 uA. It was resized to 40/0.5 (68 uA at tt).
+
+Offset bench read a false input current
+   At ngspice's default ``reltol`` the bias read 9.16 uA instead of 10.97 uA, and 18 nA appeared to flow into the buffer's input. Both are errors of the solver's tolerance, not of the circuit. The offset bench now sets ``.options reltol=1e-5``.
+
+NMOS folding sinks dominated the noise
+   The first buffer gave 245.6 uV rms at ``hold`` at tt in the ``noise`` bench, against the project's row of 100 uV. The two NMOS folding sinks alone gave 120 and 95 uV. Their gm was 1.75 times the pair's, and in this kit nfet_01v8 shows about twice the textbook thermal noise (gamma of 1.7 to 2.2 from L = 0.5 to L = 8), while the PMOS devices sit near 0.6 to 0.9. The sinks are now res_high_po resistors of 4.7 kOhm, whose noise conductance is about 0.43 times the pair's gm.
+
+Narrow sink resistors spoiled the offset
+   With 0.69 um wide sink resistors the offset sigma was 1.66 mV, because resistors of about 6 um2 mismatch badly. At 2.85/40 (114 um2) it is about 1.0 mV.
+
+Falling slew short after the output grew
+   With the larger compensation capacitor and 0.8 pF on ``out``, the falling slew at ss_cold read 6.99 V/us, because the mirror of W/L = 1 ran out of headroom at 1.62 V. The mirror went to W/L = 2 and the output current source to 48/0.5, which gives 8.1 V/us rising and 8.2 V/us falling. The mirror node moved to 0.86 V against 0.68 V on ``stage1``, so the systematic offset is now -0.445 mV at tt, close to its budget of 0.6 mV.
+
+A smaller nulling resistor cost the phase margin
+   Lowering RZ to cut its noise, with the second pole left where it was, dropped the phase margin to 33 to 55 degrees. RZ stays at about 3.6 kOhm.
+
+Noise row still missed
+   Three attempts were made at the noise row, each simulated at tt with ``signoff sim``:
+
+   #. An RC filter (about 45 kOhm and 3.2 pF) on the bias gate line and a capacitor on the NMOS cascode gate line: 245.6 to 212.5 uV. The bias cell, the reference mirror and the cascode bias stopped contributing, but the NMOS sinks (115 and 102 uV) and the output stage (RZ 76 uV, MDRV 59 uV) remained.
+   #. Poly-resistor folding sinks: 212.5 to 146 uV. The remainder is the output stage of the Miller amplifier (RZ 73 uV, MDRV 57 uV, MLOAD 32 uV). Between the loop's unity-gain frequency and gm of MDRV over the load, the loop no longer suppresses their noise, and that band does not narrow with more gm in MDRV.
+   #. Indirect compensation through the cascode into the folding node or the mirror top: 275 to 545 uV, with a resonance at 60 to 140 MHz and the cascode's noise no longer suppressed at high frequency. Miller compensation came back with 0.8 pF on ``out``, 2.45 pF of compensation, six times the reference current in the tail and larger cascodes: 137.2 uV at tt, 108.8 uV at ss_cold and 165.3 uV at ff_hot. RZ (67 uV) and MDRV (52 uV) still dominate, and the 10 kOhm source alone gives 49 to 57 uV. The macro now draws 196 uA at tt, of which about 163 uA is the buffer's, above its budget of 150 uA but within the specification's 260 uA.
+
+   The row stays on the pending list. Meeting the buffer's share of 70 uV will need indirect compensation without the resonance, or a larger output capacitance paid for in current.
+
+Offset over 30 mismatch samples
+   The ``offset`` bench at tt (``signoff sim``, schematic, 30 samples) gives a mean of -0.548 mV and a sigma of 0.999 mV, so \|mean\| + 3 sigma is 3.55 mV against 6 mV.

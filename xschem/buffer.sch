@@ -17,28 +17,28 @@ C {devices/lab_pin.sym} 120 30 0 1 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l3 lab=ibias}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 lab=vdd}
 T {reference diode, 2.5 ua a finger} 60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MTAIL L=1 W=65 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MTAIL L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l6 lab=tail}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l7 lab=ibias}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l7 lab=vbp}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
-T {3.25x ref, no more than the sinks} 380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 0 0 0 {name=MLOAD L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {6x ref, 31 ua a side for pair gm} 380 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 0 0 0 {name=MLOAD L=0.5 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 760 30 0 1 {name=l10 lab=out}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l11 lab=ibias}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l11 lab=vbp}
 C {devices/lab_pin.sym} 760 0 0 1 {name=l12 lab=vdd}
-T {about 64 ua, short for low drain cap} 700 50 0 0 0.2 0.2 {}
+T {about 80 ua, slews 3.3 pf at ss_cold} 700 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 0 0 0 {name=MSRCN L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1080 30 0 1 {name=l14 lab=vbn}
-C {devices/lab_pin.sym} 1040 0 0 0 {name=l15 lab=ibias}
+C {devices/lab_pin.sym} 1040 0 0 0 {name=l15 lab=vbp}
 C {devices/lab_pin.sym} 1080 0 0 1 {name=l16 lab=vdd}
 T {feeds vbn diode} 1020 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 0 0 0 {name=MSRCC L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l18 lab=vcn}
-C {devices/lab_pin.sym} 1360 0 0 0 {name=l19 lab=ibias}
+C {devices/lab_pin.sym} 1360 0 0 0 {name=l19 lab=vbp}
 C {devices/lab_pin.sym} 1400 0 0 1 {name=l20 lab=vdd}
 T {feeds vcn diode} 1340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=MINP L=0.8 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -58,43 +58,41 @@ C {devices/lab_pin.sym} 120 230 0 1 {name=l29 lab=vbn}
 C {devices/lab_pin.sym} 120 290 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 80 260 0 0 {name=l31 lab=vbn}
 C {devices/lab_pin.sym} 120 260 0 1 {name=l32 lab=vss}
-T {sink bias diode} 60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MSINKP L=4 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 230 0 1 {name=l33 lab=foldp}
-C {devices/lab_pin.sym} 440 290 0 1 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 400 260 0 0 {name=l35 lab=vbn}
-C {devices/lab_pin.sym} 440 260 0 1 {name=l36 lab=vss}
-T {pair half plus 13 ua, long for match} 380 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 260 0 0 {name=MSINKN L=4 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 230 0 1 {name=l37 lab=foldn}
-C {devices/lab_pin.sym} 760 290 0 1 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 720 260 0 0 {name=l39 lab=vbn}
-C {devices/lab_pin.sym} 760 260 0 1 {name=l40 lab=vss}
-T {pair half plus 13 ua, long for match} 700 310 0 0 0.2 0.2 {}
+T {vcp stack bias diode} 60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 260 0 0 {name=RSP W=2.85 L=40 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l33 lab=foldp}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 400 260 0 0 {name=l35 lab=vss}
+T {poly sink, 4.7 k, wide for match} 380 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 740 260 0 0 {name=RSN W=2.85 L=40 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 230 0 1 {name=l37 lab=foldn}
+C {devices/lab_pin.sym} 740 290 0 1 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 720 260 0 0 {name=l39 lab=vss}
+T {poly sink, 4.7 k, wide for match} 700 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 260 0 0 {name=MSRCP L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 230 0 1 {name=l41 lab=vcp}
 C {devices/lab_pin.sym} 1080 290 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1040 260 0 0 {name=l43 lab=vbn}
 C {devices/lab_pin.sym} 1080 260 0 1 {name=l44 lab=vss}
 T {feeds vcp stack} 1020 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 260 0 0 {name=MCN L=5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 260 0 0 {name=MCN L=5 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 230 0 1 {name=l45 lab=vcn}
 C {devices/lab_pin.sym} 1400 290 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1360 260 0 0 {name=l47 lab=vcn}
 C {devices/lab_pin.sym} 1400 260 0 1 {name=l48 lab=vss}
-T {narrow diode, folds near 0.2 v} 1340 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 260 0 0 {name=MCASP L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sets the folds near 0.2 v} 1340 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 260 0 0 {name=MCASP L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 230 0 1 {name=l49 lab=stage1}
 C {devices/lab_pin.sym} 1720 290 0 1 {name=l50 lab=foldp}
 C {devices/lab_pin.sym} 1680 260 0 0 {name=l51 lab=vcn}
 C {devices/lab_pin.sym} 1720 260 0 1 {name=l52 lab=vss}
-T {common gate} 1660 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 260 0 0 {name=MCASN L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {wide and long, low flicker} 1660 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 260 0 0 {name=MCASN L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 230 0 1 {name=l53 lab=mirror}
 C {devices/lab_pin.sym} 2040 290 0 1 {name=l54 lab=foldn}
 C {devices/lab_pin.sym} 2000 260 0 0 {name=l55 lab=vcn}
 C {devices/lab_pin.sym} 2040 260 0 1 {name=l56 lab=vss}
-T {common gate} 1980 310 0 0 0.2 0.2 {}
+T {wide and long, low flicker} 1980 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 520 0 0 {name=MCP L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 490 0 1 {name=l57 lab=vcpx}
 C {devices/lab_pin.sym} 120 550 0 1 {name=l58 lab=vcp}
@@ -119,24 +117,24 @@ C {devices/lab_pin.sym} 1080 550 0 1 {name=l70 lab=mirror}
 C {devices/lab_pin.sym} 1040 520 0 0 {name=l71 lab=vcp}
 C {devices/lab_pin.sym} 1080 520 0 1 {name=l72 lab=vdd}
 T {cascode} 1020 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 520 0 0 {name=MMIRP L=2.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 520 0 0 {name=MMIRP L=2.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 490 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 1400 550 0 1 {name=l74 lab=topp}
 C {devices/lab_pin.sym} 1360 520 0 0 {name=l75 lab=mirror}
 C {devices/lab_pin.sym} 1400 520 0 1 {name=l76 lab=vdd}
-T {w/l 1, small for the mirror pole} 1340 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=MMIRN L=2.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {w/l 2, headroom for slew current} 1340 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=MMIRN L=2.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 490 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 1720 550 0 1 {name=l78 lab=topn}
 C {devices/lab_pin.sym} 1680 520 0 0 {name=l79 lab=mirror}
 C {devices/lab_pin.sym} 1720 520 0 1 {name=l80 lab=vdd}
-T {w/l 1, small for the mirror pole} 1660 570 0 0 0.2 0.2 {}
+T {w/l 2, headroom for slew current} 1660 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 520 0 0 {name=MDRV L=0.5 W=44 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 490 0 1 {name=l81 lab=out}
 C {devices/lab_pin.sym} 2040 550 0 1 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 2000 520 0 0 {name=l83 lab=stage1}
 C {devices/lab_pin.sym} 2040 520 0 1 {name=l84 lab=vss}
-T {common source, gm2 1.1 ms} 1980 570 0 0 0.2 0.2 {}
+T {common source, gm2 1.2 ms} 1980 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 780 0 0 {name=MENP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 750 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 120 810 0 1 {name=l86 lab=enb}
@@ -185,15 +183,15 @@ C {devices/lab_pin.sym} 120 1070 0 1 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 80 1040 0 0 {name=l115 lab=enb}
 C {devices/lab_pin.sym} 120 1040 0 1 {name=l116 lab=vss}
 T {off clamp} 60 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1340 0 0 {name=RZ W=0.69 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 1340 0 0 {name=RZ W=0.69 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1310 0 1 {name=l117 lab=stage1}
 C {devices/lab_pin.sym} 100 1370 0 1 {name=l118 lab=zero}
 C {devices/lab_pin.sym} 80 1340 0 0 {name=l119 lab=vss}
-T {nulling resistor, about 3.7 k} 60 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1340 0 0 {name=CC model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+T {nulling resistor, about 3.6 k} 60 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1340 0 0 {name=CC model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1310 0 1 {name=l120 lab=zero}
 C {devices/lab_pin.sym} 420 1370 0 1 {name=l121 lab=out}
-T {miller cap 2.2 pf} 380 1390 0 0 0.2 0.2 {}
+T {miller cap 2.45 pf} 380 1390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 740 1340 0 0 {name=CW1 m=1 value=10f}
 C {devices/lab_pin.sym} 740 1310 0 1 {name=l122 lab=foldp}
 C {devices/lab_pin.sym} 740 1370 0 1 {name=l123 lab=vss}
@@ -214,3 +212,34 @@ C {devices/capa.sym} 2020 1340 0 0 {name=CW5 m=1 value=20f}
 C {devices/lab_pin.sym} 2020 1310 0 1 {name=l130 lab=out}
 C {devices/lab_pin.sym} 2020 1370 0 1 {name=l131 lab=vss}
 T {wire load} 1980 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1600 0 0 {name=RF W=0.69 L=94 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 1570 0 1 {name=l132 lab=ibias}
+C {devices/lab_pin.sym} 100 1630 0 1 {name=l133 lab=vbp}
+C {devices/lab_pin.sym} 80 1600 0 0 {name=l134 lab=vss}
+T {bias line filter, about 45 k} 60 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1600 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1570 0 1 {name=l135 lab=vbp}
+C {devices/lab_pin.sym} 420 1630 0 1 {name=l136 lab=vdd}
+T {3.2 pf, pole near 1 mhz} 380 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 1600 0 0 {name=MOFFBP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1570 0 1 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} 760 1630 0 1 {name=l138 lab=vbp}
+C {devices/lab_pin.sym} 720 1600 0 0 {name=l139 lab=en}
+C {devices/lab_pin.sym} 760 1600 0 1 {name=l140 lab=vdd}
+T {off clamp} 700 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1600 0 0 {name=CVCN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1570 0 1 {name=l141 lab=vcn}
+C {devices/lab_pin.sym} 1060 1630 0 1 {name=l142 lab=vss}
+T {1.8 pf, quiets the cascode gates} 1020 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1600 0 0 {name=CVCP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1570 0 1 {name=l143 lab=vcp}
+C {devices/lab_pin.sym} 1380 1630 0 1 {name=l144 lab=vdd}
+T {1.8 pf, quiets the cascode gates} 1340 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=COUT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1570 0 1 {name=l145 lab=out}
+C {devices/lab_pin.sym} 1700 1630 0 1 {name=l146 lab=vss}
+T {0.8 pf, narrows the output noise band} 1660 1650 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2020 1600 0 0 {name=CW6 m=1 value=20f}
+C {devices/lab_pin.sym} 2020 1570 0 1 {name=l147 lab=vbp}
+C {devices/lab_pin.sym} 2020 1630 0 1 {name=l148 lab=vss}
+T {wire load} 1980 1650 0 0 0.2 0.2 {}
