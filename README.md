@@ -16,11 +16,27 @@ bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on
 Results
 -------
 
-Every figure below comes from schematic netlists (no layout is drawn yet), simulated with `signoff sim signoff/bruinputmux.toml BENCH --corner CORNER`. Limits are the specification's, except the noise row, which is the project's own.
+Every figure below comes from the schematic netlists, simulated by `signoff run signoff/bruinputmux.toml` in the `.ci/run` of 2026-12-24 on a clean clone. Limits are the specification's, except the noise row, which is the project's own.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| pulse test, code spread after a full-range change | 1 LSB max | 0 | 0 | 0 | met |
+| settling to 0.24 mV from connect | 250 ns max | 94.3 | 112.3 | 79.9 | met |
+| buffer offset, \|mean\| + 3 sigma, 30 samples | 6 mV max | 3.55 | | | met |
+| channel-to-channel offset | 0.24 mV max | | | 0.019 | met |
+| endpoint INL | 0.49 mV max | 0.0019 | 0.0064 | 0.0105 | met |
+| wake-up to 0.24 mV | 5 us max | 3.69 | 4.12 | 3.39 | met |
+| active current | 260 uA max | 196.2 | | | met |
+| power-down current, larger of clock running and stopped | 1 uA max | | | 0.0057 | met |
+| buffer phase margin with 2 pF | 60 deg min | 75.4 | 81.6 | 67.8 | met |
+| bias start-up time | 2 us max | 0.028 | 0.059 | 0.018 | met |
+| bias current after start-up | 1 uA min | 10.1 | 8.3 | 12.2 | met |
+| output noise on 2 pF (project's row, .noise estimate) | 100 uV max | 137.2 | 108.8 | 165.3 | missed, pending |
+| sequencer timing table, failed checks | 0 | 0 | | | met |
 
-The pulse-test codes at tt are constant within each change (1009, 1009, 1009 after a change to 0.75 V and -33, -33, -33 after a change to 0.25 V). The distance from the ideal codes (1024 and 0) is the charge injection of the ADC's own sampling switch in the bench, which depends on the level but not on the history, so the spread stays at 0 LSB.
+Other figures of the same runs: buffer unity-gain frequency 19.8, 16.6 and 23.4 MHz and open-loop gain 88.3, 89.9 and 85.8 dB (tt, ss_cold, ff_hot); input pair 198 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; off current of one channel switch 0.0035 nA at ff_hot; offset mean -0.55 mV and sigma 1.0 mV at tt. Figures left empty were not simulated at that corner, because the row is defined at fewer corners. The model, the sequencer's self-checking bench, its reset test and its flow are not built yet, and no layout is drawn, so no figure is extracted.
+
+The pulse-test codes at tt are constant within each change: 1008, 1008, 1008 after each change to a channel at 0.75 V, and -28, -28, -28 after each change to a channel at 0.25 V. Their distance from the ideal codes (1024 and 0) is mostly the charge injection of the ADC's own sampling switch in the bench, with the buffer's offset. Neither depends on the previous channel, so the spread stays at 0 LSB.
 
 Timing
 ------
@@ -79,7 +95,7 @@ make pulse    # builds netlists, the sequencer and the Python venv, runs the pul
 make test     # builds the same and runs the tests of the measurements and the sequencer
 ```
 
-`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. CI_TIME
+`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. That run took 79 s of wall time on the 8-core build machine, and ended SIGNOFF OPEN.
 
 Open items
 ----------
