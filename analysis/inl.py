@@ -14,10 +14,16 @@ DEVICES = {
 COLUMNS = ["v(out)", "v(src0)"] + [f"{device}[{quantity}]" for device in DEVICES.values() for quantity in ("vds", "vdsat")]
 
 
-def sweeps(time, source, out):
+def plateaus(time, source):
+    """Ends of the source's plateaus, two sweeps of POINTS each."""
     ends = plateau_ends(time, source, 1e-6, GUARD)
     if len(ends) != 2 * POINTS:
         raise MeasureError(f"{len(ends)} plateaus, expected {2 * POINTS}")
+    return ends
+
+
+def sweeps(time, source, out):
+    ends = plateaus(time, source)
     points = [(value_at(time, source, when), value_at(time, out, when)) for when in ends]
     return points[:POINTS], points[POINTS:]
 
@@ -33,9 +39,7 @@ def margins(time, columns, when):
 
 def sweep_end_margins(time, columns):
     """Worst margins over both sweeps at the low and the high end of the input range."""
-    ends = plateau_ends(time, columns["v(src0)"], 1e-6, GUARD)
-    if len(ends) != 2 * POINTS:
-        raise MeasureError(f"{len(ends)} plateaus, expected {2 * POINTS}")
+    ends = plateaus(time, columns["v(src0)"])
     result = {}
     for label, indices in (("low", (0, POINTS)), ("high", (POINTS - 1, 2 * POINTS - 1))):
         found = [margins(time, columns, ends[index]) for index in indices]

@@ -52,13 +52,13 @@ Narrow sink resistors spoiled the offset
    With 0.69 um wide sink resistors the offset sigma was 1.66 mV, because resistors of about 6 um2 mismatch badly. At 2.85/40 (114 um2) it is about 1.0 mV.
 
 Falling slew short after the output grew
-   With the larger compensation capacitor and 0.8 pF on ``out``, the falling slew at ss_cold read 6.99 V/us, because the mirror of W/L = 1 ran out of headroom at 1.62 V. The mirror went to W/L = 2 and the output current source to 48/0.5, which gives 8.1 V/us rising and 8.2 V/us falling. The mirror node moved to 0.86 V against 0.68 V on ``stage1``, so the systematic offset is now -0.445 mV at tt, close to its budget of 0.6 mV.
+   With the larger compensation capacitor and 0.8 pF on ``out``, the falling slew at ss_cold read 6.99 V/us, because the mirror of W/L = 1 ran out of headroom at 1.62 V. The mirror went to W/L = 2 and the output current source to 48/0.5, which gives 8.1 V/us rising and 8.2 V/us falling (30 to 70% of a 0.5 V step, in a transient deck that is not committed). The mirror node moved to 0.86 V against 0.68 V on ``stage1``, so the systematic offset is now -0.445 mV at tt, close to its budget of 0.6 mV.
 
 A smaller nulling resistor cost the phase margin
    Lowering RZ to cut its noise, with the second pole left where it was, dropped the phase margin to 33 to 55 degrees. RZ stays at about 3.6 kOhm.
 
 Noise row still missed
-   Three attempts were made at the noise row, each simulated at tt with ``signoff sim``:
+   Three attempts were made at the noise row, each simulated on the schematic at tt. The figures of the third design at all three corners come from ``signoff run`` in CI; the others come from copies of the noise bench's run deck.
 
    #. An RC filter (about 45 kOhm and 3.2 pF) on the bias gate line and a capacitor on the NMOS cascode gate line: 245.6 to 212.5 uV. The bias cell, the reference mirror and the cascode bias stopped contributing, but the NMOS sinks (115 and 102 uV) and the output stage (RZ 76 uV, MDRV 59 uV) remained.
    #. Poly-resistor folding sinks: 212.5 to 146 uV. The remainder is the output stage of the Miller amplifier (RZ 73 uV, MDRV 57 uV, MLOAD 32 uV). Between the loop's unity-gain frequency and gm of MDRV over the load, the loop no longer suppresses their noise, and that band does not narrow with more gm in MDRV.
@@ -68,3 +68,12 @@ Noise row still missed
 
 Offset over 30 mismatch samples
    The ``offset`` bench at tt (``signoff sim``, schematic, 30 samples) gives a mean of -0.548 mV and a sigma of 0.999 mV, so \|mean\| + 3 sigma is 3.55 mV against 6 mV.
+
+Benches
+-------
+
+Noise bench gave no figure
+   The ``noise`` bench stopped with "no such plot named noise2" and an operating-point message that pointed at convergence. The input source named in the ``noise`` line had no AC value, so ngspice aborted the analysis. The source now carries ``ac 1``.
+
+Loop gain read differently in a copied deck
+   A stability deck run outside ``signoff`` read 76.0 degrees of phase margin where the bench read 74.65 degrees, because it lacked the start-up settings of ``signoff``'s runs (``ngbehavior=hsa``). Decks copied for diagnosis now start from the bench's own ``run.sp``.

@@ -88,11 +88,16 @@ def test_chanoffset_refuses_two_closed_switches():
         chanoffset.readings(time, columns)
 
 
-def test_inl_sweeps_split_in_two():
+def inl_record():
+    """Two sweeps of eleven 1 us plateaus from 0.25 to 0.75 V."""
     time = np.linspace(0, 22e-6, 22001)
     step = np.floor(time / 1e-6).astype(int)
     step[-1] = 21
-    source = 0.25 + 0.05 * (step % 11)
+    return time, step, 0.25 + 0.05 * (step % 11)
+
+
+def test_inl_sweeps_split_in_two():
+    time, step, source = inl_record()
     out = source + 1e-3 * (step >= 11)
     first, second = inl.sweeps(time, source, out)
     assert [point[0] for point in first] == pytest.approx([0.25 + 0.05 * index for index in range(11)])
@@ -110,10 +115,7 @@ def margin_columns(time, source, pair_plus, pair_minus, tail):
 
 
 def test_inl_margins_pick_the_worse_pair_device_in_both_orders():
-    time = np.linspace(0, 22e-6, 22001)
-    step = np.floor(time / 1e-6).astype(int)
-    step[-1] = 21
-    source = 0.25 + 0.05 * (step % 11)
+    time, _, source = inl_record()
     for first, second in (((-0.70, -0.06), (-0.30, -0.06)), ((-0.30, -0.06), (-0.70, -0.06))):
         columns = margin_columns(time, source, first, second, (0.9, 0.12))
         result = inl.sweep_end_margins(time, columns)
@@ -122,10 +124,7 @@ def test_inl_margins_pick_the_worse_pair_device_in_both_orders():
 
 
 def test_inl_margin_goes_negative_out_of_saturation():
-    time = np.linspace(0, 22e-6, 22001)
-    step = np.floor(time / 1e-6).astype(int)
-    step[-1] = 21
-    source = 0.25 + 0.05 * (step % 11)
+    time, _, source = inl_record()
     columns = margin_columns(time, source, (-0.05, -0.10), (-0.70, -0.06), (0.9, 0.12))
     assert inl.sweep_end_margins(time, columns)["low"][0] == pytest.approx(-0.05)
 

@@ -36,7 +36,7 @@ Every figure below comes from the schematic netlists, simulated by `signoff run 
 
 Other figures of the same runs: buffer unity-gain frequency 19.8, 16.6 and 23.4 MHz and open-loop gain 88.3, 89.9 and 85.8 dB (tt, ss_cold, ff_hot); input pair 198 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; off current of one channel switch 0.0035 nA at ff_hot; offset mean -0.55 mV and sigma 1.0 mV at tt. Figures left empty were not simulated at that corner, because the row is defined at fewer corners. The model, the sequencer's self-checking bench, its reset test and its flow are not built yet, and no layout is drawn, so no figure is extracted.
 
-The pulse-test codes at tt are constant within each change: 1008, 1008, 1008 after each change to a channel at 0.75 V, and -28, -28, -28 after each change to a channel at 0.25 V. Their distance from the ideal codes (1024 and 0) is mostly the charge injection of the ADC's own sampling switch in the bench, with the buffer's offset. Neither depends on the previous channel, so the spread stays at 0 LSB.
+The pulse-test codes at tt are constant within each change: 1008, 1008, 1008 after each change to a channel at 0.75 V, and -28, -28, -28 after each change to a channel at 0.25 V. Their distance from the ideal codes (1024 and 0) was not split up by a run. The follower's own error (`out - in`) is about -1.1 mV at ff_hot in `chanoffset`, so most of the distance arises at the bench's sampling switch and capacitor. None of it depends on the previous channel, so the spread stays at 0 LSB.
 
 Timing
 ------
