@@ -1,7 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := pad_esd tgate buffer bias
+CELLS := bruinputmux_pad_esd bruinputmux_tgate bruinputmux_buffer bruinputmux_bias
 NETLISTS := $(CELLS:%=build/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bruinputmux_*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 VENV := build/venv
 PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
@@ -9,9 +11,9 @@ PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 # the measurement scripts that signoff runs take python3 from the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl venv test pulse clean sequencer-timing
+.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +21,14 @@ build/%.spice: xschem/%.sch | build
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build -N $*.spice $<
 	grep -q '^\.subckt $* ' $@
+
+layout: $(LAYOUTS)
+
+# each script draws one cell in the current folder and writes its gds
+build/layout/%.gds: layout/%.tcl | build
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	test -s $@
 
 rtl: build/sequencer.vvp
 

@@ -24,7 +24,7 @@ vsel2 sel2 0 pulse(0 {vdd} 9988.75n 200p 200p 4999.8n 10000n)
 vtrack track 0 {vdd}
 
 * one off switch alone, 0.25 V against 0.75 V
-xoff off_low off_high 0 vdd 0 tgate
+xoff off_low off_high 0 vdd 0 bruinputmux_tgate
 voff_low off_low 0 0.25
 voff_high off_high 0 0.75
 

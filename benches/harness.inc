@@ -1,8 +1,8 @@
 * bruinputmux with its sources and sampling load
 * a bench defines the sources src0..src7, the track drive and the controls
 
-.include spice/channel.spice
-.include spice/mux.spice
+.include spice/bruinputmux_channel.spice
+.include spice/bruinputmux_mux.spice
 .include spice/bruinputmux.spice
 
 vdd vdd 0 {vdd}
@@ -27,5 +27,5 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 vpre out sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 pr
 + vdd 0 bruinputmux
 
 * adc sampling switch and capacitor, on their own supply
-xsample out hold track vdd_adc 0 tgate
+xsample out hold track vdd_adc 0 bruinputmux_tgate
 xhold hold 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1

@@ -1,18 +1,18 @@
 buffer loop gain in unity gain with its sampling load, middlebrook double injection
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-xbias ibias_cell en vdd 0 bias
+xbias ibias_cell en vdd 0 bruinputmux_bias
 vbias ibias ibias_cell 0
 
 vin source 0 0.5
 rsource source inp 10k
-xbuf inp fb out ibias en vdd 0 buffer
+xbuf inp fb out ibias en vdd 0 bruinputmux_buffer
 
 * loop broken between out and inn
 vinj fb out dc 0 ac 1
 iinj 0 out dc 0 ac 0
 
-xswitch out sample en vdd 0 tgate
+xswitch out sample en vdd 0 bruinputmux_tgate
 xsample sample 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 .control

@@ -6,7 +6,7 @@ vdd1 vdd1 0 {vdd}
 vcell1 vdd1 cell1 0
 vload1 vdd1 load1 0
 ven1 en1 0 pwl(0 0 1u 0 1.0002u {vdd} 12u {vdd} 12.0002u 0)
-xbias1 ibias1 en1 cell1 0 bias
+xbias1 ibias1 en1 cell1 0 bruinputmux_bias
 xload1 ibias1 ibias1 load1 load1 sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -14,7 +14,7 @@ xload1 ibias1 ibias1 load1 load1 sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((n
 vdd2 vdd2 0 pwl(0 0 100u {vdd})
 vcell2 vdd2 cell2 0
 vload2 vdd2 load2 0
-xbias2 ibias2 cell2 cell2 0 bias
+xbias2 ibias2 cell2 cell2 0 bruinputmux_bias
 xload2 ibias2 ibias2 load2 load2 sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 

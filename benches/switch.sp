@@ -1,34 +1,34 @@
 channel switch and pad characterisation
-.include spice/channel.spice
-.include spice/mux.spice
+.include spice/bruinputmux_channel.spice
+.include spice/bruinputmux_mux.spice
 
 vsup vdd 0 {vdd}
 
 * on resistance, muxo held 1 mV above the input
-xon inon muxoon swon vdd 0 channel
+xon inon muxoon swon vdd 0 bruinputmux_channel
 vswon swon 0 {vdd}
 vinon inon 0 0.5
 vdelta muxoon inon 1m
 
 * off switch
-xoff aoff boff enoff vdd 0 tgate
+xoff aoff boff enoff vdd 0 bruinputmux_tgate
 venoff enoff 0 0
 vaoff aoff 0 0.25
 vboff boff 0 0.75
 
 * pin leakage, switch on and muxo left to the channel
-xleak inleak muxoleak swleak vdd 0 channel
+xleak inleak muxoleak swleak vdd 0 bruinputmux_channel
 vswleak swleak 0 {vdd}
 vinleak inleak 0 0.5
 
 * pin capacitance, switch off
-xcap incap muxocap swcap vdd 0 channel
+xcap incap muxocap swcap vdd 0 bruinputmux_channel
 vswcap swcap 0 0
 vincap incap 0 dc 0.5 ac 1
 vmuxocap muxocap 0 0.5
 
 * muxo capacitance of the mux alone, every switch off, buffer not included
-xmux vin vin vin vin vin vin vin vin vin muxo 0 0 0 0 0 0 0 0 0 vdd 0 mux
+xmux vin vin vin vin vin vin vin vin vin muxo 0 0 0 0 0 0 0 0 0 vdd 0 bruinputmux_mux
 vinmux vin 0 0.5
 vmuxo muxo 0 dc 0.5 ac 1
 
