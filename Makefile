@@ -11,7 +11,7 @@ PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 # the measurement scripts that signoff runs take python3 from the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing
+.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing crossings mismatch
 
 all: netlists rtl layout
 
@@ -50,6 +50,17 @@ test: all venv
 
 pulse: all venv
 	signoff sim signoff/bruinputmux.toml pulse --corner tt; status=$$?; cat $(PULSE_LOG); exit $$status
+
+# sweeps outside ci, recorded in doc/design_notes.rst
+CROSSINGS := ss_hot_low,ff_hot_low,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_BENCHES := switch stability startup offset settle inl pulse
+
+crossings: all venv
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
+
+mismatch: all venv
+	signoff sim signoff/bruinputmux.toml offset --corner tt,ff_hot --samples 100 -j 6 --out build/mismatch/offset
+	signoff sim sweeps/mismatch.toml chanoffset pulse --corner tt --samples 10 -j 6 --out build/mismatch/channel
 
 clean:
 	rm -rf build
