@@ -11,7 +11,7 @@ PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 # the measurement scripts that signoff runs take python3 from the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing crossings mismatch
+.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing crossings mismatch plots
 
 all: netlists rtl layout
 
@@ -29,6 +29,15 @@ build/layout/%.gds: layout/%.tcl | build
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	test -s $@
+
+# layout pictures for the readme, committed
+PYTHON_EXE ?= /opt/eda/bin/python3
+PLOTS := $(LAYOUTS:build/layout/%.gds=doc/plots/%.png)
+
+plots: $(PLOTS)
+
+doc/plots/%.png: build/layout/%.gds doc/plots/layout.py
+	$(PYTHON_EXE) doc/plots/layout.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 rtl: build/sequencer.vvp
 
