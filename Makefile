@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bruinputmux_pad_esd bruinputmux_tgate bruinputmux_buffer bruinputmux_bias
 NETLISTS := $(CELLS:%=build/%.spice)
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bruinputmux_*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/bruinputmux_%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 VENV := build/venv
@@ -24,8 +24,8 @@ build/%.spice: xschem/%.sch | build
 
 layout: $(LAYOUTS)
 
-# each script draws one cell in the current folder and writes its gds
-build/layout/%.gds: layout/%.tcl | build
+# each script draws its bruinputmux_ cell in the current folder and writes its gds
+build/layout/bruinputmux_%.gds: layout/%.tcl | build
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	test -s $@
