@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bruinputmux_pad_esd bruinputmux_tgate bruinputmux_buffer bruinputmux_bias
+CELLS := bruinputmux_pad_esd bruinputmux_tgate bruinputmux_precharge bruinputmux_buffer bruinputmux_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/bruinputmux_%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

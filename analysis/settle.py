@@ -1,10 +1,12 @@
 import os
 import sys
 
-from analysis.measure import MeasureError, crossings, figure, read_wrdata, settling_time
+from analysis.measure import MeasureError, crossings, figure, read_wrdata, settling_time, value_at
 
 TOLERANCE = 0.24e-3
 FINAL_DELAY = 2e-6
+BEFORE_CONNECT = 0.5e-9
+COLUMNS = ["v(out)", "v(sw0)", "v(sw1)", "v(ready)", "v(xdut.muxo)", "v(vpre)"]
 
 
 def connects(time, columns, threshold):
@@ -16,14 +18,37 @@ def connects(time, columns, threshold):
     return {"up": up[0], "down": down[1]}
 
 
+def ready_error(time, columns, start, threshold):
+    """Distance of out from its value FINAL_DELAY after connect, as ready first rises after connect."""
+    rises = [when for when in crossings(time, columns["v(ready)"], threshold, "rise") if when > start]
+    if not rises or rises[0] > start + FINAL_DELAY:
+        raise MeasureError(f"ready does not rise within {FINAL_DELAY:g} s of the connect at {start:g} s")
+    final = value_at(time, columns["v(out)"], start + FINAL_DELAY)
+    return abs(value_at(time, columns["v(out)"], rises[0]) - final)
+
+
+def precharge_error(time, columns, start):
+    """muxo - vpre just before connect."""
+    when = start - BEFORE_CONNECT
+    return value_at(time, columns["v(xdut.muxo)"], when) - value_at(time, columns["v(vpre)"], when)
+
+
 def main(folder):
-    time, columns = read_wrdata(os.path.join(folder, "settle.txt"), ["v(out)", "v(sw0)", "v(sw1)"])
+    time, columns = read_wrdata(os.path.join(folder, "settle.txt"), COLUMNS)
     threshold = 0.5 * max(columns["v(sw0)"])
-    results = {}
+    settling = {}
+    ready = {}
+    precharge = {}
     for name, start in connects(time, columns, threshold).items():
-        results[name] = settling_time(time, columns["v(out)"], start, start + FINAL_DELAY, TOLERANCE)
-        figure(f"settling_{name}_ns", results[name] * 1e9)
-    figure("settling_ns", max(results.values()) * 1e9)
+        settling[name] = settling_time(time, columns["v(out)"], start, start + FINAL_DELAY, TOLERANCE)
+        ready[name] = ready_error(time, columns, start, threshold)
+        precharge[name] = precharge_error(time, columns, start)
+        figure(f"settling_{name}_ns", settling[name] * 1e9)
+        figure(f"ready_error_{name}_mv", ready[name] * 1e3)
+        figure(f"precharge_error_{name}_mv", precharge[name] * 1e3)
+    figure("settling_ns", max(settling.values()) * 1e9)
+    figure("ready_error_mv", max(ready.values()) * 1e3)
+    figure("precharge_error_mv", max(precharge.values(), key=abs) * 1e3)
 
 
 if __name__ == "__main__":

@@ -22,6 +22,7 @@ vsel1 sel1 0 pulse(0 {vdd} 7488.75n 200p 200p 2499.8n 5000n)
 vsel2 sel2 0 pulse(0 {vdd} 9988.75n 200p 200p 4999.8n 10000n)
 
 vtrack track 0 {vdd}
+vtrack_top track_top 0 {vdd}
 
 * one off switch alone, 0.25 V against 0.75 V
 xoff off_low off_high 0 vdd 0 bruinputmux_tgate

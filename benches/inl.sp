@@ -27,6 +27,7 @@ vsel1 sel1 0 0
 vsel2 sel2 0 0
 
 vtrack track 0 {vdd}
+vtrack_top track_top 0 {vdd}
 
 .control
 set wr_singlescale

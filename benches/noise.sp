@@ -26,6 +26,7 @@ vpre pre 0 0
 ven_bias en_bias 0 {vdd}
 ven_buf en_buf 0 {vdd}
 vtrack track 0 {vdd}
+vtrack_top track_top 0 {vdd}
 
 .control
 op
@@ -37,7 +38,7 @@ if supply_ua < 20
 end
 
 * below 1 khz the noise moves the codes after a change together, like an offset
-noise v(hold) vsrc0 dec 20 1k 1G
+noise v(hold, hold_bottom) vsrc0 dec 20 1k 1G
 setplot noise2
 let noise_uv = onoise_total * 1e6
 echo noise_uv = $&noise_uv

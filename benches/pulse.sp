@@ -23,15 +23,19 @@ vsel1 sel1 0 pulse(0 {vdd} 7488.75n 200p 200p 4999.8n 10000n)
 vsel2 sel2 0 pulse(0 {vdd} 12488.75n 200p 200p 9999.8n 20000n)
 
 * track windows of 5.5 cycles ending 6, 22 and 38 cycles after each change
+* the bottom plate opens at the end of each window, the top plate 2 ns later
 vtrack1 track track2 pulse(0 {vdd} 5062.5n 200p 200p 343.55n 2500n)
 vtrack2 track2 track3 pulse(0 {vdd} 6062.5n 200p 200p 343.55n 2500n)
 vtrack3 track3 0 pulse(0 {vdd} 7062.5n 200p 200p 343.55n 2500n)
+vtrack_top1 track_top track_top2 pulse(0 {vdd} 5062.5n 200p 200p 345.55n 2500n)
+vtrack_top2 track_top2 track_top3 pulse(0 {vdd} 6062.5n 200p 200p 345.55n 2500n)
+vtrack_top3 track_top3 0 pulse(0 {vdd} 7062.5n 200p 200p 345.55n 2500n)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save hold track
+save hold hold_bottom track
 tran 0.5n 25u
-wrdata pulse.txt v(hold) v(track)
+wrdata pulse.txt v(hold) v(hold_bottom) v(track)
 .endc
 .end

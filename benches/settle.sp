@@ -22,12 +22,13 @@ vsel2 sel2 0 0
 
 * the adc tracks throughout, its worst load
 vtrack track 0 {vdd}
+vtrack_top track_top 0 {vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save out sw0 sw1
+save out sw0 sw1 ready xdut.muxo vpre
 tran 0.2n 9.8u
-wrdata settle.txt v(out) v(sw0) v(sw1)
+wrdata settle.txt v(out) v(sw0) v(sw1) v(ready) v(xdut.muxo) v(vpre)
 .endc
 .end

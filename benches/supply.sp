@@ -22,6 +22,7 @@ vsel1 sel1 0 0
 vsel2 sel2 0 0
 
 vtrack track 0 {vdd}
+vtrack_top track_top 0 {vdd}
 
 .control
 save i(vdd) sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 pre en_bias en_buf

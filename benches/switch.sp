@@ -33,11 +33,15 @@ vinmux vin 0 0.5
 vmuxo muxo 0 dc 0.5 ac 1
 
 .control
-dc vinon 0.25 0.75 0.01
+* on resistance over the input range and just above it
+dc vinon 0.25 0.8 0.01
 let ron = (v(muxoon) - v(xon.core)) / abs(i(vdelta))
-meas dc ronmax max ron
-let ron_kohm = ronmax / 1k
-set ron_kohm = $&ron_kohm
+meas dc ron_025_ohm find ron at=0.25
+meas dc ron_075_ohm find ron at=0.75
+meas dc ron_080_ohm find ron at=0.8
+meas dc ron_ohm max ron
+let ron_ratio = ron_080_ohm / ron_075_ohm
+set ron_ratio = $&ron_ratio
 
 op
 set ioff1 = $&i(vboff)
@@ -56,7 +60,7 @@ ac lin 1 1meg 1meg
 let cpin_pf = abs(imag(i(vincap))) / (2 * pi * 1meg) / 1p
 let cmuxo_pf = abs(imag(i(vmuxo))) / (2 * pi * 1meg) / 1p
 
-echo ron_kohm = $ron_kohm
+echo ron_ratio = $ron_ratio
 echo ioff_na = $ioff_na
 echo dleak_na = $dleak_na
 echo cpin_pf = $&cpin_pf

@@ -20,12 +20,13 @@ vsel1 sel1 0 0
 vsel2 sel2 0 0
 
 vtrack track 0 {vdd}
+vtrack_top track_top 0 {vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save out pd
+save out pd ready
 tran 0.5n 10u
-wrdata wakeup.txt v(out) v(pd)
+wrdata wakeup.txt v(out) v(pd) v(ready)
 .endc
 .end

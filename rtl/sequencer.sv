@@ -2,7 +2,8 @@
 
 module sequencer #(
     parameter int BIAS_WAIT = 32,
-    parameter int BUFFER_WAIT = 16,
+    // the buffer's filtered bias lines need about 2 us after its enable at ss_cold
+    parameter int BUFFER_WAIT = 32,
     parameter int SETTLE_WAIT = 4
 ) (
     input  logic       clk,
@@ -125,9 +126,12 @@ module sequencer #(
     end
 
     // precharge runs on the falling edge, half a cycle clear of each switch edge
+    // It is also held from the first falling edge with the buffer on until the
+    // first connect, because a floating muxo is bootstrapped by the input pair
+    // and drags the buffer into saturation.
     always_ff @(negedge gated_clk or posedge sleep) begin
         if (sleep) pre <= 1'b0;
-        else pre <= awake && state == BREAK;
+        else pre <= awake && (state == BREAK || state == WAKE_BUFFER);
     end
 
     // ready drops as soon as sel moves away from the connected channel

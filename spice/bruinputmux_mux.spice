@@ -11,7 +11,7 @@ xch6 in6 muxo sw6 vdd vss bruinputmux_channel
 xch7 in7 muxo sw7 vdd vss bruinputmux_channel
 
 * precharge
-xpre vpre muxo pre vdd vss bruinputmux_tgate
+xpre vpre muxo pre vdd vss bruinputmux_precharge
 
 * muxo bus wire load
 cbus muxo vss 60f

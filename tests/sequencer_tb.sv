@@ -30,6 +30,29 @@ module sequencer_tb;
     end
 
     realtime edge_n;
+    realtime buffer_on;
+
+    always @(posedge en_buf) buffer_on = $realtime;
+
+    function automatic bit near(input realtime when, input realtime expected);
+        return when > expected - 1.0 && when < expected + 1.0;
+    endfunction
+
+    // muxo is precharged from the first falling edge with the buffer on
+    // until n + 1.5 of the first change, so it never floats with the buffer on
+    task automatic check_wake_precharge();
+        realtime pre_on, pre_off, connect;
+        wait (pre);
+        pre_on = $realtime;
+        check(en_buf && near(pre_on, buffer_on + PERIOD / 2), "precharge half a cycle after the buffer enable");
+        wait (!pre);
+        pre_off = $realtime;
+        check(sw == 0, "a switch closed during the wake-up precharge");
+        check(near(pre_off, buffer_on + (dut.BUFFER_WAIT + 1.5) * PERIOD), "wake-up precharge until n + 1.5 of the first change");
+        wait (sw != 0);
+        connect = $realtime;
+        check(near(connect, pre_off + PERIOD / 2), "first connect half a cycle after the precharge");
+    endtask
 
     initial begin
         #5 rst_n = 0;
@@ -40,6 +63,8 @@ module sequencer_tb;
         check(!en_buf && sw == 0, "buffer or switch on with the bias");
         repeat (32) @(posedge clk);
         #1 check(en_buf, "buffer enabled 32 cycles after the bias");
+        check(!pre, "precharge on before the buffer");
+        check_wake_precharge();
         wait (ready);
         check(sw == 8'b0000_0001, "channel 0 connected after wake-up");
 
@@ -71,6 +96,7 @@ module sequencer_tb;
         // pd released close to a rising edge wakes up all the same
         repeat (3) @(posedge clk);
         #(PERIOD - 0.1) pd = 0;
+        check_wake_precharge();
         wait (ready);
         check(sw == 8'b0010_0000, "channel 5 connected after the second wake-up");
 

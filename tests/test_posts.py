@@ -2,45 +2,98 @@ import numpy as np
 import pytest
 
 from analysis import chanoffset, inl, pulse, settle, wakeup
-from analysis.measure import MeasureError
+from analysis.measure import MeasureError, quantise
 
 LSB = 0.5 / 1024
 
 
-def pulse_record(levels):
-    """Hold voltage stepping through levels, one track fall per level."""
+def pulse_record(levels, bottom_level=0.0):
+    """Held voltage stepping through levels over a constant bottom plate, one track fall per level."""
     time = np.linspace(0, len(levels) * 1e-6, len(levels) * 1000 + 1)
     hold = np.zeros_like(time)
     track = np.zeros_like(time)
     for index, level in enumerate(levels):
         window = (time >= index * 1e-6) & (time < (index + 1) * 1e-6)
-        hold[window] = level
+        hold[window] = level + bottom_level
         track[window & (time < index * 1e-6 + 0.5e-6)] = 1.8
-    return time, hold, track
+    return time, hold, np.full_like(time, bottom_level), track
 
 
-def test_pulse_codes_and_spread():
+def full_range_levels():
     levels = []
     for change in range(pulse.CHANGES):
         base = 0.75 if change % 2 == 0 else 0.25
         levels += [base - 0.5 * LSB, base + 0.5 * LSB, base + 0.5 * LSB]
+    return levels
+
+
+def test_pulse_codes_and_spread():
+    levels = full_range_levels()
     levels[4] += 2 * LSB
-    time, hold, track = pulse_record(levels)
-    groups = pulse.conversions(time, hold, track)
+    time, hold, bottom, track = pulse_record(levels)
+    groups = [[quantise(value) for value in group] for group in pulse.samples(time, hold, bottom, track)]
     assert groups[0] == [1023, 1024, 1024]
     assert groups[1] == [-1, 2, 0]
     assert max(max(group) - min(group) for group in groups) == 3
 
 
-def test_pulse_refuses_a_short_record():
-    time, hold, track = pulse_record([0.5] * (pulse.CHANGES * pulse.CONVERSIONS - 1))
+def test_pulse_sample_is_taken_across_the_capacitor():
+    time, hold, bottom, track = pulse_record(full_range_levels(), bottom_level=-3e-3)
+    groups = pulse.samples(time, hold, bottom, track)
+    assert groups[0] == pytest.approx([0.75 - 0.5 * LSB, 0.75 + 0.5 * LSB, 0.75 + 0.5 * LSB], abs=1e-9)
+    assert groups[1][0] == pytest.approx(0.25 - 0.5 * LSB, abs=1e-9)
+
+
+def test_pulse_hold_spread_known_answer_in_both_orders():
+    for worst, other in ((0, 5), (5, 0)):
+        levels = [0.5] * (pulse.CHANGES * pulse.CONVERSIONS)
+        levels[worst * pulse.CONVERSIONS + 1] += 0.3 * LSB
+        levels[worst * pulse.CONVERSIONS + 2] -= 0.1 * LSB
+        levels[other * pulse.CONVERSIONS] += 0.2 * LSB
+        time, hold, bottom, track = pulse_record(levels, bottom_level=1e-3)
+        assert pulse.hold_spread(pulse.samples(time, hold, bottom, track)) == pytest.approx(0.4, abs=1e-6)
+
+
+def test_pulse_hold_spread_needs_conversions():
     with pytest.raises(MeasureError):
-        pulse.conversions(time, hold, track)
+        pulse.hold_spread([])
+    with pytest.raises(MeasureError):
+        pulse.hold_spread([[0.5, 0.5], [0.5]])
+
+
+def test_pulse_refuses_a_short_record():
+    time, hold, bottom, track = pulse_record([0.5] * (pulse.CHANGES * pulse.CONVERSIONS - 1))
+    with pytest.raises(MeasureError):
+        pulse.samples(time, hold, bottom, track)
 
 
 def test_pulse_main_fails_without_its_file(tmp_path):
     with pytest.raises(MeasureError):
         pulse.main(str(tmp_path))
+
+
+def test_pulse_main_fails_without_the_bottom_plate(tmp_path):
+    time, hold, _, track = pulse_record(full_range_levels())
+    with open(tmp_path / "pulse.txt", "w") as handle:
+        handle.write("time v(hold) v(track)\n")
+        for row in zip(time, hold, track):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    with pytest.raises(MeasureError):
+        pulse.main(str(tmp_path))
+
+
+def test_pulse_main_prints_both_spreads(tmp_path, capsys):
+    levels = full_range_levels()
+    levels[7] += 1.5 * LSB
+    time, hold, bottom, track = pulse_record(levels, bottom_level=-2e-3)
+    with open(tmp_path / "pulse.txt", "w") as handle:
+        handle.write("time v(hold) v(hold_bottom) v(track)\n")
+        for row in zip(time, hold, bottom, track):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    pulse.main(str(tmp_path))
+    output = capsys.readouterr().out
+    assert "code_spread_lsb = 3\n" in output
+    assert "hold_spread_lsb = 2.5\n" in output
 
 
 def switch_drives(time, order, slot):
@@ -151,14 +204,95 @@ def test_settle_connects_need_both_changes():
         settle.connects(time, {"v(sw0)": sw0, "v(sw1)": np.zeros_like(time)}, 0.9)
 
 
-def test_wakeup_from_the_fall_of_pd(tmp_path, capsys):
+def settle_record(path, up_error, down_error, precharge_up, precharge_down):
+    """Two changes: channel 1 connects at 5 us, channel 0 at 7.6 us, ready 250 ns after each."""
+    time = np.linspace(0, 10e-6, 100001)
+    sw0 = np.where((time >= 3.4e-6) & ((time < 5e-6) | (time > 7.6e-6)), 1.8, 0.0)
+    sw1 = np.where((time > 5.2e-6) & (time < 7.5e-6), 1.8, 0.0)
+    ready = np.where(((time > 5.45e-6) & (time < 7.4e-6)) | (time > 7.85e-6), 1.8, 0.0)
+    out = np.where(time < 5.2e-6, 0.25, 0.75)
+    out[time > 7.6e-6] = 0.25
+    out[(time > 5.2e-6) & (time < 5.6e-6)] += up_error
+    out[(time > 7.6e-6) & (time < 8.0e-6)] += down_error
+    muxo = np.full_like(time, 0.5)
+    muxo[(time > 5.0e-6) & (time < 5.2e-6)] += precharge_up
+    muxo[(time > 7.4e-6) & (time < 7.6e-6)] += precharge_down
+    with open(path / "settle.txt", "w") as handle:
+        handle.write("time v(out) v(sw0) v(sw1) v(ready) v(xdut.muxo) v(vpre)\n")
+        for row in zip(time, out, sw0, sw1, ready, muxo, np.full_like(time, 0.5)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def printed(output, name):
+    return float(next(line.split("=")[1] for line in output.splitlines() if line.startswith(name + " =")))
+
+
+@pytest.mark.parametrize("up, down", [(1e-3, 0.3e-3), (0.3e-3, 1e-3)])
+def test_settle_ready_error_is_the_worse_change(tmp_path, capsys, up, down):
+    settle_record(tmp_path, up, down, 0.0, 0.0)
+    settle.main(str(tmp_path))
+    output = capsys.readouterr().out
+    assert printed(output, "ready_error_mv") == pytest.approx(1.0, abs=1e-6)
+    assert printed(output, "ready_error_up_mv") == pytest.approx(up * 1e3, abs=1e-6)
+    assert printed(output, "settling_ns") == pytest.approx(400, abs=1)
+
+
+@pytest.mark.parametrize("up, down", [(3e-3, -5e-3), (-5e-3, 3e-3)])
+def test_settle_precharge_error_keeps_its_sign(tmp_path, capsys, up, down):
+    settle_record(tmp_path, 0.0, 0.0, up, down)
+    settle.main(str(tmp_path))
+    output = capsys.readouterr().out
+    assert printed(output, "precharge_error_mv") == pytest.approx(-5.0, abs=1e-6)
+    assert printed(output, "precharge_error_up_mv") == pytest.approx(up * 1e3, abs=1e-6)
+
+
+def test_settle_fails_when_ready_never_rises(tmp_path):
+    settle_record(tmp_path, 0.0, 0.0, 0.0, 0.0)
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    rows = [lines[0]] + [" ".join(line.split()[:4] + ["0"] + line.split()[5:]) for line in lines[1:]]
+    (tmp_path / "settle.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        settle.main(str(tmp_path))
+
+
+def test_settle_fails_without_muxo(tmp_path):
+    settle_record(tmp_path, 0.0, 0.0, 0.0, 0.0)
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    (tmp_path / "settle.txt").write_text("\n".join(" ".join(line.split()[:5]) for line in lines) + "\n")
+    with pytest.raises(MeasureError):
+        settle.main(str(tmp_path))
+
+
+def wakeup_record(path, ready_at, columns="time v(out) v(pd) v(ready)"):
     time = np.linspace(0, 10e-6, 100001)
     pd = np.where(time < 1e-6, 1.8, 0.0)
     out = np.where(time < 4e-6, 0.0, 0.75)
-    path = tmp_path / "wakeup.txt"
-    with open(path, "w") as handle:
-        handle.write("time v(out) v(pd)\n")
-        for row in zip(time, out, pd):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    out[(time >= 4e-6) & (time < 4.5e-6)] = 0.752
+    ready = np.where(time > ready_at, 1.8, 0.0)
+    with open(path / "wakeup.txt", "w") as handle:
+        handle.write(columns + "\n")
+        for row in zip(time, out, pd, ready):
+            handle.write(" ".join(f"{value:.9e}" for value in row[:len(columns.split())]) + "\n")
+
+
+def test_wakeup_from_the_fall_of_pd(tmp_path, capsys):
+    wakeup_record(tmp_path, 4.6e-6)
     wakeup.main(str(tmp_path))
-    assert "wakeup_us = 3" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert printed(output, "wakeup_us") == pytest.approx(3.5, abs=1e-3)
+    assert printed(output, "ready_error_mv") == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wakeup_ready_error_while_the_output_moves(tmp_path, capsys):
+    wakeup_record(tmp_path, 4.2e-6)
+    wakeup.main(str(tmp_path))
+    assert printed(capsys.readouterr().out, "ready_error_mv") == pytest.approx(2.0, abs=1e-6)
+
+
+def test_wakeup_fails_without_ready(tmp_path):
+    wakeup_record(tmp_path, 4.6e-6, columns="time v(out) v(pd)")
+    with pytest.raises(MeasureError):
+        wakeup.main(str(tmp_path))
+    wakeup_record(tmp_path, 20e-6)
+    with pytest.raises(MeasureError):
+        wakeup.main(str(tmp_path))

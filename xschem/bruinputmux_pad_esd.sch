@@ -22,11 +22,11 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim 
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l4 lab=pin}
 T {primary, 8 stripes 1 x 25} 280 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 440 0 0 0 {name=R1 W=2.85 L=3.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 440 0 0 0 {name=R1 L=7.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 440 -30 0 0 {name=l5 lab=pin}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l6 lab=core}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l7 lab=vss}
-T {r_s about 500, wide for strike current} 400 50 0 0 0.2 0.2 {}
+T {r_s about 500, 5.73 wide for 15 to 20 mA of hbm strike current} 400 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 560 0 0 0 {name=D3 model=diode_pd2nw_05v5 area=20 perim=42 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l8 lab=core}

@@ -9,18 +9,18 @@ C {devices/iopin.sym} 0 20 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} 0 40 0 0 {name=p3 lab=en}
 C {devices/iopin.sym} 0 60 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 0 80 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.3 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 L=0.3 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=b}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=a}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {sets r_on, 1.7 k at ss_cold and 0.75 V} 160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.3 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low threshold keeps 0.8 V off the knee, 0.5 k at 0.75 V and 0.83 k at 0.8 V at ss_cold} 160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=a}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=en_n}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=b}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-T {off below 0.75 V with body effect, half width to spare muxo} 360 50 0 0 0.2 0.2 {}
+T {off over the input range with body effect, minimum to spare muxo} 360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l10 lab=en}
