@@ -33,6 +33,15 @@ False pin current
 Switch resistance did not follow the PMOS width
    At ss_cold the channel switch measured 9 kOhm with a 4 um nfet, and widening the pfet changed nothing. With body effect the pfet's threshold is about -1.16 V at tt, so it is off over the whole 0.25 to 0.75 V range at every corner and only the nfet conducts. The nfet went to 18 um (1.72 kOhm at ss_cold and 0.75 V), and the pfet stays at half that width to keep ``muxo`` small.
 
+Switch on the knee at the top of the range
+   With an 18 um nfet_01v8 carrying the signal, the channel switch measured 1.72 kOhm at 0.75 V, 5.9 kOhm at 0.80 V and 30 kOhm at 0.85 V at ss_cold, so the top of the input range sat on the knee of the on-resistance. The signal now goes through an nfet_01v8_lvt of 12/0.3 in two fingers, and the pfet is cut to 1/0.3. At ss_cold the switch measures 123, 518 and 855 Ohm at 0.25, 0.75 and 0.80 V (ratio 1.65), and its off current at ff_hot stays far below 0.1 nA (``signoff sim signoff/bruinputmux.toml switch --corner tt,ss_cold,ff_hot``, schematic).
+
+Off current reads lower hot than at room temperature
+   ``switch.ioff_na`` reads 1.3 pA at tt and 0.86 pA at ff_hot. The current into an off switch's terminal is the nfet's junction leakage to the substrate less the pfet's from its n-well, each 1 to 6 pA, and the two nearly cancel. The nfet's channel current rises from 2 fA at tt to 0.19 pA at ff_hot and is not what sets the figure. The net current is what loads ``muxo``, so the bench keeps it, two decades under the 0.1 nA limit.
+
+Pad resistor too narrow for a strike
+   The pad's series resistor was one square of 2.85 um poly, which would carry 5 to 7 mA per um in a 2 kV HBM strike. It is now a res_high_po_5p73 of length 7.5 um, about 500 Ohm.
+
 Buffer
 ------
 
@@ -69,6 +78,18 @@ Noise row still missed
 Offset over 30 mismatch samples
    The ``offset`` bench at tt (``signoff sim``, schematic, 30 samples) gives a mean of -0.548 mV and a sigma of 0.999 mV, so \|mean\| + 3 sigma is 3.55 mV against 6 mV.
 
+Precharge and wake-up
+---------------------
+
+First conversion after wake-up far off
+   With every switch open after wake-up, the pair's gate capacitance bootstrapped ``muxo`` to the supply once ``en_buf`` rose. At ss_cold the buffer saturated at 1.53 V and settled 826 ns after connect, while ``ready`` rose at 250 ns, so the first conversion was 0.78 V off. ``pre`` is now held from the first falling edge with the buffer on until the first connect. ``wakeup`` and ``settle`` print ``ready_error_mv``, the output's distance from its final value as ``ready`` rises.
+
+Buffer not settled after a 1 us wait
+   With ``pre`` held and the buffer wait at 16 cycles, ``wakeup`` still read ``ready_error_mv`` of 780.6 mV at ss_cold (``signoff sim signoff/bruinputmux.toml wakeup --corner ss_cold``, schematic). The buffer's RC-filtered bias lines need about 2 us after ``en_buf`` at that corner. The wait is now 32 cycles, which gives 0.027 mV at ss_cold and a wake-up time of 4.40 us against 5 us.
+
+Precharge left ``muxo`` off 0.5 V
+   Opening the precharge switch left ``muxo`` at 0.44 to 0.46 V by connect, and opening a channel switch kicked it by up to 82 mV, because the pass devices' channel charge landed on ``muxo``. The steps were then 305 mV up and 192 mV down instead of 250 mV. The precharge switch is now its own cell, ``bruinputmux_precharge``: an nfet of 2/0.15 with a dummy of half its width on the ``muxo`` side, driven in antiphase, which takes back the charge released as the switch opens. The smaller low-threshold channel switch injects less as well. ``settle.precharge_error_mv`` (``muxo - vpre`` just before connect) reads 1.99, 4.31 and 0.73 mV at tt, ss_cold and ff_hot on the schematic.
+
 Benches
 -------
 
@@ -77,3 +98,6 @@ Noise bench gave no figure
 
 Loop gain read differently in a copied deck
    A stability deck run outside ``signoff`` read 76.0 degrees of phase margin where the bench read 74.65 degrees, because it lacked the start-up settings of ``signoff``'s runs (``ngbehavior=hsa``). Decks copied for diagnosis now start from the bench's own ``run.sp``.
+
+Bench sampler moved the codes out of range
+   The pulse bench's sampling switch stepped ``hold`` by -13 mV at 0.25 V and -7 mV at 0.75 V, which gave codes of -28 and 1008 at tt. A real ADC clips at code 0 and would hide a downward settling error. The bench now samples bottom-plate, as the ADC does, and prints ``hold_spread_lsb``, the analog spread of ``hold`` within one change. It reads 0.031, 0.070 and 0.012 LSB at tt, ss_cold and ff_hot on the schematic.
