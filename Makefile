@@ -62,14 +62,15 @@ pulse: all venv
 
 # sweeps outside ci, recorded in doc/design_notes.rst
 CROSSINGS := ss_hot_low,ff_hot_low,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot
+SWEEP_JOBS ?= 6
 CROSSING_BENCHES := switch stability startup offset settle inl pulse
 
 crossings: all venv
-	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(SWEEP_JOBS) --out build/crossings
 
 mismatch: all venv
-	signoff sim signoff/bruinputmux.toml offset --corner tt,ff_hot --samples 100 -j 6 --out build/mismatch/offset
-	signoff sim sweeps/mismatch.toml chanoffset pulse --corner tt --samples 10 -j 6 --out build/mismatch/channel
+	signoff sim signoff/bruinputmux.toml offset --corner tt,ff_hot --samples 100 -j $(SWEEP_JOBS) --out build/mismatch/offset
+	signoff sim sweeps/mismatch.toml chanoffset pulse --corner tt --samples 10 -j $(SWEEP_JOBS) --out build/mismatch/channel
 
 clean:
 	rm -rf build
