@@ -1,57 +1,54 @@
-bias reference start-up from enable and from a supply ramp
+bias reference start-up from enable, supply ramps and a brown-out
 .option method=gear
 
-* enable release at 1 us, power-down again at 12 us
-vdd1 vdd1 0 {vdd}
-vcell1 vdd1 cell1 0
-vload1 vdd1 load1 0
-ven1 en1 0 pwl(0 0 1u 0 1.0002u {vdd} 12u {vdd} 12.0002u 0)
-xbias1 ibias1 en1 cell1 0 bruinputmux_bias
-xload1 ibias1 ibias1 load1 load1 sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* every case loads the cell with the buffer's reference diode (mref) and
+* reaches its final state at 10 ms, so one transient serves them all
 
-* supply ramp over 100 us, enable tied high
-vdd2 vdd2 0 pwl(0 0 100u {vdd})
-vcell2 vdd2 cell2 0
-vload2 vdd2 load2 0
-xbias2 ibias2 cell2 cell2 0 bruinputmux_bias
-xload2 ibias2 ibias2 load2 load2 sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* enable rising after 10 ms of power-down
+vsup_en vdd_en 0 {vdd}
+ven en_en 0 pwl(0 0 10m 0 10.0002m {vdd})
+vload_en vdd_en load_en 0
+xbias_en ibias_en en_en vdd_en 0 bruinputmux_bias
+xmref_en ibias_en ibias_en load_en load_en sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* supply ramp over 100 us, enable tied to the supply
+vsup_fast vdd_fast 0 pwl(0 0 9.9m 0 10m {vdd})
+vload_fast vdd_fast load_fast 0
+xbias_fast ibias_fast vdd_fast vdd_fast 0 bruinputmux_bias
+xmref_fast ibias_fast ibias_fast load_fast load_fast sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* supply ramp over 10 ms, enable tied to the supply
+vsup_slow vdd_slow 0 pwl(0 0 10m {vdd})
+vload_slow vdd_slow load_slow 0
+xbias_slow ibias_slow vdd_slow vdd_slow 0 bruinputmux_bias
+xmref_slow ibias_slow ibias_slow load_slow load_slow sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* brown-out: up over 100 us, down to 0.8 v for 10 us, back at 10 ms
+vsup_brown vdd_brown 0 pwl(0 0 100u {vdd} 9.988m {vdd} 9.989m 0.8 9.999m 0.8 10m {vdd})
+vload_brown vdd_brown load_brown 0
+xbias_brown ibias_brown vdd_brown vdd_brown 0 bruinputmux_bias
+xmref_brown ibias_brown ibias_brown load_brown load_brown sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save i(vcell1) i(vload1) i(vcell2) i(vload2)
-tran 10n 112u 0 20n
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+save vdd_en en_en vdd_fast vdd_slow vdd_brown i(vload_en) i(vload_fast) i(vload_slow) i(vload_brown)
 
-let out1 = i(vload1)
-let out2 = i(vload2)
-let own1 = i(vcell1)
-
-* final currents
-meas tran final1 avg out1 from=10.8u to=11u
-meas tran final2 avg out2 from=109.8u to=110u
-meas tran own avg own1 from=10.8u to=11u
-meas tran leak avg own1 from=100u to=110u
-meas tran leakout avg out1 from=100u to=110u
-
-* the last sample below 95 % inside each window marks the start
-let low1 = (out1 lt 0.95*final1) and (time ge 1u) and (time le 11u)
-let low2 = (out2 lt 0.95*final2) and (time ge 95u) and (time le 110u)
-let last1 = vecmax(low1*time)
-let last2 = vecmax(low2*time)
-let start1 = abs((last1 gt 0)*(last1 - 1u)/1u)
-let start2 = abs((last2 gt 0)*(last2 - 95u)/1u)
-
-let bias1 = final1/1u
-let bias2 = final2/1u
-let supply = own/1u
-let pd = leak/1n
-let pdout = leakout/1n
-echo start_us = $&start1
-echo bias_ua = $&bias1
-echo start_us = $&start2
-echo bias_ua = $&bias2
-echo supply_ua = $&supply
-echo pd_na = $&pd
-echo pd_out_na = $&pdout
+* the long quiet stretch runs at 0.5 us steps, the events refine themselves
+tran 10n 10.025m 0 0.5u
+wrdata startup.txt v(vdd_en) v(en_en) i(vload_en) v(vdd_fast) i(vload_fast) v(vdd_slow) i(vload_slow) v(vdd_brown) i(vload_brown)
 .endc
 .end
