@@ -77,3 +77,40 @@ Noise bench gave no figure
 
 Loop gain read differently in a copied deck
    A stability deck run outside ``signoff`` read 76.0 degrees of phase margin where the bench read 74.65 degrees, because it lacked the start-up settings of ``signoff``'s runs (``ngbehavior=hsa``). Decks copied for diagnosis now start from the bench's own ``run.sp``.
+
+Bias start-up and layout
+------------------------
+
+The ``startup`` bench loads the bias cell with the buffer's reference diode (``XMREF``, 20/1 in four fingers) and runs four cases in one 10 ms transient: ``en_bias`` rising after 10 ms of power-down, supply ramps over 100 us and 10 ms with ``en_bias`` tied to the supply, and a brown-out in which the supply falls to 0.8 V for 10 us. ``analysis/startup.py`` times each case from ``en_bias`` rising or from the supply reaching its final value, until the output current stays within 5% of its final value and above 1 uA. The final value is the mean over the last microsecond of a 20 us window, and a cell that never starts reads the whole window. It also prints the output current as the supply passes 1.62 V (at ss_cold, as it reaches 1.62 V).
+
+Start-up time could not fail
+   The first bench opened its ramp window at 95 us, after the current was already up, so the ramp case read 0 by construction. In the enable case it took the last sample under 95% of the final current, so an overshoot to well above the final value went unseen, and with the start-up device's gate tied off the two cases read 0 and 0.0011 us. The bench now works as described above. Timing from the supply passing 1.62 V was rejected too, because a cell that started long before but whose current rises with the supply would read part of the ramp.
+
+Planted start-up fault
+   ``tests/faults/startup_gate.patch`` ties the gate of the start-up device ``MS`` to its source. The figures below are from ``patch -p1 < tests/faults/startup_gate.patch``, ``make netlists`` and ``signoff sim signoff/bruinputmux.toml startup --corner tt,ss_cold,ff_hot -j 2`` on the schematic, with the patch reverted afterwards.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - tt
+        - ss_cold
+        - ff_hot
+      * - ``en_bias`` rising, start_us / bias_ua
+        - 20 / 7.7e-6
+        - 20 / 1.0e-6
+        - 20 / 2.7e-4
+      * - 100 us ramp
+        - 20 / 6.4e-5
+        - 20 / 4.7e-5
+        - 20 / 3.0e-4
+      * - 10 ms ramp
+        - 20 / 1.1e-5
+        - 20 / 4.3e-6
+        - 0 / 12.64
+      * - brown-out
+        - 20 / 7.7e-6
+        - 20 / 1.1e-6
+        - 20 / 2.9e-4
+
+   Without the patch the same command gives start_us of 0.174, 0.287 and 0.146 us (tt, ss_cold, ff_hot) after ``en_bias``, 0 in the three supply cases because the cell is up before the supply settles, and bias_ua of 10.54, 8.73 and 12.64 uA. On the 10 ms ramp at ff_hot the faulted cell still starts from junction leakage, so the weak pull-down ``MK`` does not hold it down when the supply rises slowly. The other cases keep ``startup_current`` failed at every corner.
