@@ -106,16 +106,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 240 760 0 0 {name=CS model=cap_mim_m3_1 W=5 L=
 C {devices/lab_pin.sym} 240 730 0 1 {name=l64 lab=vdd}
 C {devices/lab_pin.sym} 240 790 0 1 {name=l65 lab=s}
 T {lifts s on a supply ramp} 300 750 0 0 0.2 0.2 {}
-T {wire loads} 1320 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 560 0 0 {name=C1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1320 530 0 1 {name=l66 lab=n1}
-C {devices/lab_pin.sym} 1320 590 0 1 {name=l67 lab=vss}
-C {devices/capa.sym} 1440 560 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1440 530 0 1 {name=l68 lab=p1}
-C {devices/lab_pin.sym} 1440 590 0 1 {name=l69 lab=vdi}
-C {devices/capa.sym} 1560 560 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 530 0 1 {name=l70 lab=p1}
-C {devices/lab_pin.sym} 1560 590 0 1 {name=l71 lab=vss}
-C {devices/capa.sym} 1680 560 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1680 530 0 1 {name=l72 lab=s}
-C {devices/lab_pin.sym} 1680 590 0 1 {name=l73 lab=vss}
