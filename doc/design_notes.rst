@@ -78,6 +78,8 @@ Noise row still missed
 Offset over 30 mismatch samples
    The ``offset`` bench at tt (``signoff sim``, schematic, 30 samples) gives a mean of -0.548 mV and a sigma of 0.999 mV, so \|mean\| + 3 sigma is 3.55 mV against 6 mV.
 
+   At the extreme corners (``signoff sim signoff/bruinputmux.toml offset --corner ss_cold,ff_hot --samples 30``, schematic) the mean is +0.287 mV with a sigma of 1.147 mV at ss_cold and -1.116 mV with a sigma of 1.094 mV at ff_hot, so \|mean\| + 3 sigma is 3.73 mV and 4.40 mV. The project's row ``offset_extremes`` holds these corners to the same 6 mV.
+
 Precharge and wake-up
 ---------------------
 
@@ -106,6 +108,8 @@ Bias start-up and layout
 ------------------------
 
 The ``startup`` bench loads the bias cell with the buffer's reference diode (``XMREF``, 20/1 in four fingers) and runs four cases in one 10 ms transient: ``en_bias`` rising after 10 ms of power-down, supply ramps over 100 us and 10 ms with ``en_bias`` tied to the supply, and a brown-out in which the supply falls to 0.8 V for 10 us. ``analysis/startup.py`` times each case from ``en_bias`` rising or from the supply reaching its final value, until the output current stays within 5% of its final value and above 1 uA. The final value is the mean over the last microsecond of a 20 us window, and a cell that never starts reads the whole window. It also prints the output current as the supply passes 1.62 V (at ss_cold, as it reaches 1.62 V).
+
+``layout/bias.tcl`` draws ``bruinputmux_bias`` in rows, from the bottom: the poly resistor, the NMOS output mirror, the low-threshold device of the beta multiplier, the small NMOS devices (enable, clamps, start-up), the PMOS mirror in its own well, and the PMOS devices on ``vdd`` with the MIM capacitor beside them. Each mirror is interdigitated with a dummy at both ends of its row. Nets run between the rows on metal3 spines at the left edge, where the ports are labelled. The cell is 6674 um2. ``signoff run signoff/bias.toml`` passes DRC and LVS and gives a bias current of 8.72 uA (ss_cold) to 12.66 uA (ff_hot) after every start-up case on the extracted cell (capacitance only). Every bench of the macro now simulates this extracted cell.
 
 Start-up time could not fail
    The first bench opened its ramp window at 95 us, after the current was already up, so the ramp case read 0 by construction. In the enable case it took the last sample under 95% of the final current, so an overshoot to well above the final value went unseen, and with the start-up device's gate tied off the two cases read 0 and 0.0011 us. The bench now works as described above. Timing from the supply passing 1.62 V was rejected too, because a cell that started long before but whose current rises with the supply would read part of the ramp.
