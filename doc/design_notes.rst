@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and fix. Figures are from schematic simulations with ``signoff sim`` unless a note says otherwise.
+Each entry is a failure met while designing, with its cause and fix. Figures are from schematic simulations with ``signoff sim`` unless a note says otherwise. The last section records the sweeps that run outside CI.
 
 Bias reference
 --------------
@@ -142,3 +142,201 @@ Planted start-up fault
         - 20 / 2.9e-4
 
    Without the patch the same command gives start_us of 0.174, 0.287 and 0.146 us (tt, ss_cold, ff_hot) after ``en_bias``, 0 in the three supply cases because the cell is up before the supply settles, and bias_ua of 10.54, 8.73 and 12.64 uA. On the 10 ms ramp at ff_hot the faulted cell still starts from junction leakage, so the weak pull-down ``MK`` does not hold it down when the supply rises slowly. The other cases keep ``startup_current`` failed at every corner.
+
+Crossings and mismatch
+----------------------
+
+The crossings run each block's shortest bench once at the corners below, from ``sweeps/crossings.toml``, which is kept out of ``signoff/`` so that CI does not run it. The table comes from ``make crossings SWEEP_JOBS=4`` on the schematic netlists, with the bias cell extracted (capacitance only), and ``build/crossings/spec/table.md``. The offset row takes 30 mismatch samples at each corner. Every row held at every crossing, so no case was added to the locked corners. The closest are the precharge error at ff_hot_highrc (8.44 mV against 10 mV) and the switch's on-resistance ratio at fs_cold (1.75 against 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - ss_hot_low
+     - ss
+     - 1.62 V
+     - 85 C
+     - typical
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 85 C
+     - typical
+   * - ss_cold_lowrc
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_hot_highrc
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+   * - sf_cold
+     - sf
+     - 1.62 V
+     - -40 C
+     - typical
+   * - sf_hot
+     - sf
+     - 1.98 V
+     - 85 C
+     - typical
+   * - fs_cold
+     - fs
+     - 1.62 V
+     - -40 C
+     - typical
+   * - fs_hot
+     - fs
+     - 1.98 V
+     - 85 C
+     - typical
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+   * - Settling from connect, ns
+     - 250 max
+     - 94.3
+     - 90.9
+     - 73.9
+     - 98.5
+     - 87.2
+     - 85.4
+     - 87.2
+     - 90.9
+   * - Ready error after a change, mV
+     - 0.24 max
+     - 0.021
+     - 0.020
+     - 0.023
+     - 0.016
+     - 0.031
+     - 0.016
+     - 0.021
+     - 0.015
+   * - Precharge error, mV
+     - 10 max
+     - -1.83
+     - 2.75
+     - -0.49
+     - 8.44
+     - 1.64
+     - 2.35
+     - 1.69
+     - 2.30
+   * - Pulse test code spread, LSB
+     - 1 max
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Hold spread, LSB
+     - 0.25 max
+     - 0.043
+     - 0.056
+     - 0.065
+     - 0.016
+     - 0.077
+     - 0.071
+     - 0.055
+     - 0.036
+   * - Offset, \|mean\| + 3 sigma of 30 samples, mV
+     - 6 max
+     - 3.75
+     - 3.77
+     - 3.99
+     - 4.72
+     - 3.79
+     - 4.27
+     - 3.28
+     - 4.57
+   * - Endpoint INL, mV
+     - 0.49 max
+     - 0.0036
+     - 0.0066
+     - 0.0105
+     - 0.0150
+     - 0.0126
+     - 0.0034
+     - 0.0050
+     - 0.0346
+   * - Phase margin, deg
+     - 60 min
+     - 74.1
+     - 76.4
+     - 67.6
+     - 82.3
+     - 76.3
+     - 74.6
+     - 75.9
+     - 74.7
+   * - Bias start-up, us
+     - 2 max
+     - 0.293
+     - 0.238
+     - 0.388
+     - 0.210
+     - 0.433
+     - 0.197
+     - 0.331
+     - 0.209
+   * - Bias current after start-up, uA
+     - 1 min
+     - 9.57
+     - 10.06
+     - 11.61
+     - 9.47
+     - 10.17
+     - 10.61
+     - 10.16
+     - 10.48
+   * - Switch on-resistance, largest, Ohm
+     - 2000 max
+     - 833
+     - 574
+     - 854
+     - 228
+     - 457
+     - 231
+     - 977
+     - 268
+   * - Switch on-resistance, 0.80 V over 0.75 V
+     - 2 max
+     - 1.36
+     - 1.27
+     - 1.65
+     - 1.08
+     - 1.38
+     - 1.08
+     - 1.75
+     - 1.09
+   * - Switch off current, nA
+     - 0.1 max
+     - 0.0011
+     - 0.0012
+     - 0.0011
+     - 0.0009
+     - 0.0011
+     - 0.0009
+     - 0.0011
+     - 0.0007
