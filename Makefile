@@ -11,7 +11,7 @@ PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 # the measurement scripts that signoff runs take python3 from the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing
+.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing crossings mismatch plots
 
 all: netlists rtl layout
 
@@ -29,6 +29,15 @@ build/layout/%.gds: layout/%.tcl | build
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	test -s $@
+
+# layout pictures for the readme, committed
+PYTHON_EXE ?= /opt/eda/bin/python3
+PLOTS := $(LAYOUTS:build/layout/%.gds=doc/plots/%.png)
+
+plots: $(PLOTS)
+
+doc/plots/%.png: build/layout/%.gds doc/plots/layout.py
+	$(PYTHON_EXE) doc/plots/layout.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 rtl: build/sequencer.vvp
 
@@ -50,6 +59,17 @@ test: all venv
 
 pulse: all venv
 	signoff sim signoff/bruinputmux.toml pulse --corner tt; status=$$?; cat $(PULSE_LOG); exit $$status
+
+# sweeps outside ci, recorded in doc/design_notes.rst
+CROSSINGS := ss_hot_low,ff_hot_low,ss_cold_lowrc,ff_hot_highrc,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_BENCHES := switch stability startup offset settle inl pulse
+
+crossings: all venv
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
+
+mismatch: all venv
+	signoff sim signoff/bruinputmux.toml offset --corner tt,ff_hot --samples 100 -j 6 --out build/mismatch/offset
+	signoff sim sweeps/mismatch.toml chanoffset pulse --corner tt --samples 10 -j 6 --out build/mismatch/channel
 
 clean:
 	rm -rf build
