@@ -41,13 +41,13 @@ C {devices/lab_pin.sym} 1400 30 0 1 {name=l18 lab=vcn}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l19 lab=vbp}
 C {devices/lab_pin.sym} 1400 0 0 1 {name=l20 lab=vdd}
 T {feeds vcn diode} 1340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=MINP L=0.8 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=MINP L=0.8 W=300 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l21 lab=tail}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l22 lab=foldp}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l23 lab=inp}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l24 lab=tail}
 T {240 um2 for offset, weak inversion} 1660 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 0 0 0 {name=MINN L=0.8 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 0 0 0 {name=MINN L=0.8 W=300 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2040 -30 0 1 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 2040 30 0 1 {name=l26 lab=foldn}
 C {devices/lab_pin.sym} 2000 0 0 0 {name=l27 lab=inn}
@@ -59,16 +59,16 @@ C {devices/lab_pin.sym} 120 290 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 80 260 0 0 {name=l31 lab=vbn}
 C {devices/lab_pin.sym} 120 260 0 1 {name=l32 lab=vss}
 T {vcp stack bias diode} 60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 260 0 0 {name=RSP W=2.85 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 260 0 0 {name=RSP1 W=2.85 L=19.36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l33 lab=foldp}
-C {devices/lab_pin.sym} 420 290 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l34 lab=midp}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l35 lab=vss}
-T {poly sink, 4.7 k, wide for match} 380 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 740 260 0 0 {name=RSN W=2.85 L=40 model=res_high_po spiceprefix=X mult=1}
+T {poly sink, first half} 380 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 740 260 0 0 {name=RSN1 W=2.85 L=19.36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l37 lab=foldn}
-C {devices/lab_pin.sym} 740 290 0 1 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 740 290 0 1 {name=l38 lab=midn}
 C {devices/lab_pin.sym} 720 260 0 0 {name=l39 lab=vss}
-T {poly sink, 4.7 k, wide for match} 700 310 0 0 0.2 0.2 {}
+T {poly sink, first half} 700 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 260 0 0 {name=MSRCP L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 230 0 1 {name=l41 lab=vcp}
 C {devices/lab_pin.sym} 1080 290 0 1 {name=l42 lab=vss}
@@ -117,13 +117,13 @@ C {devices/lab_pin.sym} 1080 550 0 1 {name=l70 lab=mirror}
 C {devices/lab_pin.sym} 1040 520 0 0 {name=l71 lab=vcp}
 C {devices/lab_pin.sym} 1080 520 0 1 {name=l72 lab=vdd}
 T {cascode} 1020 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 520 0 0 {name=MMIRP L=2.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 520 0 0 {name=MMIRP L=2.5 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 490 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 1400 550 0 1 {name=l74 lab=topp}
 C {devices/lab_pin.sym} 1360 520 0 0 {name=l75 lab=mirror}
 C {devices/lab_pin.sym} 1400 520 0 1 {name=l76 lab=vdd}
 T {w/l 2, headroom for slew current} 1340 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=MMIRN L=2.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=MMIRN L=2.5 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 490 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 1720 550 0 1 {name=l78 lab=topn}
 C {devices/lab_pin.sym} 1680 520 0 0 {name=l79 lab=mirror}
@@ -188,39 +188,19 @@ C {devices/lab_pin.sym} 100 1310 0 1 {name=l117 lab=stage1}
 C {devices/lab_pin.sym} 100 1370 0 1 {name=l118 lab=zero}
 C {devices/lab_pin.sym} 80 1340 0 0 {name=l119 lab=vss}
 T {nulling resistor, about 3.6 k} 60 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1340 0 0 {name=CC model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1340 0 0 {name=CC1 model=cap_mim_m3_1 W=17.4 L=17.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1310 0 1 {name=l120 lab=zero}
 C {devices/lab_pin.sym} 420 1370 0 1 {name=l121 lab=out}
-T {miller cap 2.45 pf} 380 1390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 740 1340 0 0 {name=CW1 m=1 value=10f}
-C {devices/lab_pin.sym} 740 1310 0 1 {name=l122 lab=foldp}
-C {devices/lab_pin.sym} 740 1370 0 1 {name=l123 lab=vss}
-T {wire load} 700 1390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1060 1340 0 0 {name=CW2 m=1 value=10f}
-C {devices/lab_pin.sym} 1060 1310 0 1 {name=l124 lab=foldn}
-C {devices/lab_pin.sym} 1060 1370 0 1 {name=l125 lab=vss}
-T {wire load} 1020 1390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1380 1340 0 0 {name=CW3 m=1 value=10f}
-C {devices/lab_pin.sym} 1380 1310 0 1 {name=l126 lab=stage1}
-C {devices/lab_pin.sym} 1380 1370 0 1 {name=l127 lab=vss}
-T {wire load} 1340 1390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 1340 0 0 {name=CW4 m=1 value=10f}
-C {devices/lab_pin.sym} 1700 1310 0 1 {name=l128 lab=tail}
-C {devices/lab_pin.sym} 1700 1370 0 1 {name=l129 lab=vss}
-T {wire load} 1660 1390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2020 1340 0 0 {name=CW5 m=1 value=20f}
-C {devices/lab_pin.sym} 2020 1310 0 1 {name=l130 lab=out}
-C {devices/lab_pin.sym} 2020 1370 0 1 {name=l131 lab=vss}
-T {wire load} 1980 1390 0 0 0.2 0.2 {}
+T {miller cap unit, 2.45 pf in four} 380 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1600 0 0 {name=RF W=0.69 L=94 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1570 0 1 {name=l132 lab=ibias}
 C {devices/lab_pin.sym} 100 1630 0 1 {name=l133 lab=vbp}
 C {devices/lab_pin.sym} 80 1600 0 0 {name=l134 lab=vss}
 T {bias line filter, about 45 k} 60 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1600 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1600 0 0 {name=CF1 model=cap_mim_m3_1 W=19.9 L=19.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1570 0 1 {name=l135 lab=vbp}
 C {devices/lab_pin.sym} 420 1630 0 1 {name=l136 lab=vdd}
-T {3.2 pf, pole near 1 mhz} 380 1650 0 0 0.2 0.2 {}
+T {bias filter unit, 3.2 pf in four, pole near 1 mhz} 380 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1600 0 0 {name=MOFFBP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1570 0 1 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 760 1630 0 1 {name=l138 lab=vbp}
@@ -239,7 +219,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=COUT model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1700 1570 0 1 {name=l145 lab=out}
 C {devices/lab_pin.sym} 1700 1630 0 1 {name=l146 lab=vss}
 T {0.8 pf, narrows the output noise band} 1660 1650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2020 1600 0 0 {name=CW6 m=1 value=20f}
-C {devices/lab_pin.sym} 2020 1570 0 1 {name=l147 lab=vbp}
-C {devices/lab_pin.sym} 2020 1630 0 1 {name=l148 lab=vss}
-T {wire load} 1980 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 740 1340 0 0 {name=RSP2 W=2.85 L=19.36 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 1310 0 1 {name=l149 lab=midp}
+C {devices/lab_pin.sym} 740 1370 0 1 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 720 1340 0 0 {name=l151 lab=vss}
+T {poly sink, second half} 700 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 1340 0 0 {name=RSN2 W=2.85 L=19.36 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1060 1310 0 1 {name=l152 lab=midn}
+C {devices/lab_pin.sym} 1060 1370 0 1 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 1040 1340 0 0 {name=l154 lab=vss}
+T {poly sink, second half} 1020 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1340 0 0 {name=CC2 model=cap_mim_m3_1 W=17.4 L=17.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1310 0 1 {name=l155 lab=zero}
+C {devices/lab_pin.sym} 1380 1370 0 1 {name=l156 lab=out}
+T {miller cap unit} 1340 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1340 0 0 {name=CC3 model=cap_mim_m3_1 W=17.4 L=17.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1310 0 1 {name=l157 lab=zero}
+C {devices/lab_pin.sym} 1700 1370 0 1 {name=l158 lab=out}
+T {miller cap unit} 1660 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1340 0 0 {name=CC4 model=cap_mim_m3_1 W=17.4 L=17.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1310 0 1 {name=l159 lab=zero}
+C {devices/lab_pin.sym} 2020 1370 0 1 {name=l160 lab=out}
+T {miller cap unit} 1980 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1860 0 0 {name=CF2 model=cap_mim_m3_1 W=19.9 L=19.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1830 0 1 {name=l161 lab=vbp}
+C {devices/lab_pin.sym} 100 1890 0 1 {name=l162 lab=vdd}
+T {bias filter unit} 60 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1860 0 0 {name=CF3 model=cap_mim_m3_1 W=19.9 L=19.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=l163 lab=vbp}
+C {devices/lab_pin.sym} 420 1890 0 1 {name=l164 lab=vdd}
+T {bias filter unit} 380 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1860 0 0 {name=CF4 model=cap_mim_m3_1 W=19.9 L=19.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1830 0 1 {name=l165 lab=vbp}
+C {devices/lab_pin.sym} 740 1890 0 1 {name=l166 lab=vdd}
+T {bias filter unit} 700 1910 0 0 0.2 0.2 {}
