@@ -143,6 +143,18 @@ Planted start-up fault
 
    Without the patch the same command gives start_us of 0.174, 0.287 and 0.146 us (tt, ss_cold, ff_hot) after ``en_bias``, 0 in the three supply cases because the cell is up before the supply settles, and bias_ua of 10.54, 8.73 and 12.64 uA. On the 10 ms ramp at ff_hot the faulted cell still starts from junction leakage, so the weak pull-down ``MK`` does not hold it down when the supply rises slowly. The other cases keep ``startup_current`` failed at every corner.
 
+Buffer layout
+-------------
+
+``layout/buffer.tcl`` draws ``bruinputmux_buffer`` in rows, from the bottom: the bias filter resistor; the two poly folding sinks, each split into two series halves and interdigitated with the halves of the nulling resistor; the NMOS cascodes in a one-dimensional common centroid with dummies (T D A B B A T B A A B D T); the NMOS bias mirror with the output driver, the enable inverter and the clamps; the PMOS bias mirror; the output load and the power-down clamps; the low-threshold cascode mirror; and the input pair. The pair is drawn as rows ABBA over BAAB in groups of six fingers (24 fingers of 12.5 um at L = 0.8 um per side), with dummies at both ends, in one n-well that is tied to the tail. Each row has metal2 buses, and nets run between the rows on metal3 spines at the left edge, where the ports are labelled. The MIM capacitors (output load, cascode gate filters, bias filter) stand in a column at the right edge, and the compensation capacitor is a row of four units of 17.4 by 17.4 um along the top edge, so that a change of its size changes only the count of units. The schematic was split into the drawn fingers and units (``RSP1``/``RSP2``, ``RSN1``/``RSN2``, ``CC1`` to ``CC4``, ``CF1`` to ``CF4``) and lost its estimated wire loads. The cell is 34704 um2.
+
+``signoff run signoff/buffer.toml`` passes DRC and LVS and gives a phase margin of 61.2 to 73.2 degrees over tt, ss_cold and ff_hot on the extracted cell (capacitance only), the least at ff_hot. The planted fault ``tests/faults/centroid.patch`` moves one finger of each side of the pair across the centroid in the layout script alone, and that run reports it as a mismatch of the pair's widths in LVS (``XMINP`` W=300 in the schematic against W=287.5 in the layout, and ``XMINN`` W=312.5).
+
+With the extracted buffer and bias, ``signoff sim signoff/bruinputmux.toml stability settle offset wakeup pulse --corner tt -j 3`` gives, at tt: phase margin 67.8 degrees at 17.1 MHz, settling 93.5 ns, ready error 0.038 mV after a change and 0.024 mV after wake-up, precharge error 1.50 mV, wake-up 4.38 us, code spread 0 LSB, hold spread 0.076 LSB, and an offset of \|mean\| + 3 sigma of 3.78 mV over 30 samples. The other cells of the macro are schematics in that run.
+
+Extracted wiring cost phase margin
+   The extracted buffer has about 7 degrees less phase margin than its schematic at every corner (67.8 against 75.4 degrees at tt), and 61.2 degrees at ff_hot against the limit of 60. The extracted netlist puts 150 to 160 fF of wire capacitance on each folding node and on the node between the nulling resistor and the compensation capacitor, and 280 fF on ``out``, where the schematic's estimated wire loads were 10 to 20 fF a node. Which of them costs the most was not split up by a run. The row is met, with little margin at ff_hot; the crossings below were simulated again on the extracted cell to look for a corner that falls under it.
+
 Crossings and mismatch
 ----------------------
 
