@@ -94,22 +94,22 @@ The first circuit was reviewed by reading its netlists and benches and by simula
      - After wake-up every switch is open, so the pair's gate capacitance bootstraps ``muxo`` to the supply once ``en_buf`` rises. The buffer saturates at 1.53 V and settles 826 ns after connect at ss_cold, while ``ready`` rises at 250 ns. The first conversion after wake-up is 0.78 V off.
      - serious
      - ``pre`` is held from the falling edge after ``en_buf`` rises until n + 1.5 of the first change, so ``muxo`` never floats with the buffer on.
-     - ``ready_error_mv`` in ``wakeup`` and ``settle`` under the project's rows (0.24 mV, every corner); ``timing`` checks the new ``pre``.
+     - ``ready_error_mv`` in ``wakeup`` and ``settle`` under the project's rows ``ready_error_wakeup`` and ``ready_error_change`` (0.24 mV, every corner); ``timing`` checks the new ``pre``.
    * - 14
      - The start-up time could not fail. On a ramp the current was up before the window opened, and on enable the last sample under 95% was taken, so an overshoot to 164 to 278% was missed. A cell with its start-up gate tied off read 0 us.
      - serious
      - Time runs from ``en_bias`` or from the supply reaching its final value until the current stays within 5% of its final value and above 1 uA. A dead cell reads the whole window. The load is the buffer's reference branch, with 10 ms ramp and brown-out cases.
-     - ``startup`` at every corner, with the planted fault ``fault_startup_gate`` failing ``startup_current``.
+     - ``startup`` at every corner on the extracted bias cell, with the planted fault ``fault_startup_gate`` failing ``startup_current`` in CI (the dead cell reads the whole 20 us window; figures in the design notes).
    * - 15
      - Opening the precharge switch leaves ``muxo`` at 0.44 to 0.46 V, and opening a channel switch kicks it by 82 mV, so the steps are 305 mV up and 192 mV down instead of 250 mV.
      - serious
      - The charge injection is mended at the switches, and ``muxo - vpre`` just before connect is measured.
-     - ``settle.precharge_error_mv`` under the project's row (10 mV, every corner).
+     - ``settle.precharge_error_mv`` under the project's row ``precharge_error`` (10 mV, every corner).
    * - 16
      - With body effect the channel switch's pfet never conducts over the input range at ss_cold, so the nfet alone gives 1.72 kOhm at 0.75 V, 5.9 kOhm at 0.80 V and 30 kOhm at 0.85 V. The top of the range sits on the knee.
      - serious
      - A low-threshold nfet carries the signal and the pfet is kept small, within the off-leakage budget.
-     - ``switch`` prints the on-resistance at 0.25, 0.75 and 0.80 V and the off current, under the project's rows on the ratio at ss_cold and the off current at ff_hot.
+     - ``switch`` prints the on-resistance at 0.25, 0.75 and 0.80 V and the off current, under the project's rows ``switch_headroom`` (the ratio at ss_cold), ``switch_off`` (the off current at ff_hot) and ``switch_ron``.
    * - 17
      - The pulse test is noiseless, and three conversions 1 us apart are almost independent. At 165 uV about 1 change in 80 spreads its codes over 2 LSB at ff_hot.
      - serious
@@ -119,7 +119,7 @@ The first circuit was reviewed by reading its netlists and benches and by simula
      - The bench's sampling switch injects charge that steps ``hold`` by -13 mV at 0.25 V and -7 mV at 0.75 V. Codes of -28 and 1008 would clip in a real ADC and hide a downward settling error.
      - minor
      - The pulse bench samples bottom-plate, as the ADC does, and prints the analog spread of ``hold`` beside the code spread.
-     - ``pulse.hold_spread_lsb`` under the project's row (0.25 LSB, every corner).
+     - ``pulse.hold_spread_lsb`` under the project's row ``hold_spread`` (0.25 LSB, every corner).
    * - 19
      - The pad's series resistor is one square of 2.85 um poly, which carries 5 to 7 mA/um in a 2 kV HBM strike.
      - minor
@@ -129,12 +129,12 @@ The first circuit was reviewed by reading its netlists and benches and by simula
      - Offset was judged at tt only, though the poly folding sinks do not track the bias and the systematic offset runs from -1.43 mV to +0.52 mV over the crossings.
      - minor
      - A row of the project's on offset at ss_cold and ff_hot with 30 samples.
-     - ``offset`` with 30 samples at ss_cold and ff_hot.
+     - ``offset`` with 30 samples at ss_cold and ff_hot under the project's row ``offset_extremes`` (6 mV), and 100 samples at tt and ff_hot in ``make mismatch`` (design notes).
    * - 21
      - With circuit faults patching both views of a drawn block, the centroid fault would match in LVS and become an offset fault instead.
      - minor
      - The layout fault patches the buffer's layout script alone. The compensation capacitor is an array of unit capacitors at the cell's edge, so its fault changes only a count.
-     - ``fault_centroid`` fails lvs of the buffer in ``signoff/buffer.toml``.
+     - ``fault_centroid`` fails lvs of the buffer in ``signoff/buffer.toml``. The compensation fault is not built yet and stays on the pending list.
    * - 22
      - Timing start-up from the supply passing 1.62 V measures the cell's supply dependence. A cell 6% lower at 1.62 V than at 1.98 V would read 0.3 ms on a 10 ms ramp.
      - minor
