@@ -6,10 +6,12 @@ from analysis.measure import MeasureError, endpoint_inl, figure, plateau_ends, r
 POINTS = 11
 GUARD = 20e-9
 
+# one-finger copies of the pair and tail devices in the bench, which see the
+# terminal voltages of the buffer's own devices
 DEVICES = {
-    "pair_plus": "@m.xdut.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt",
-    "pair_minus": "@m.xdut.xbuf.xminn.msky130_fd_pr__pfet_01v8_lvt",
-    "tail": "@m.xdut.xbuf.xmtail.msky130_fd_pr__pfet_01v8",
+    "pair_plus": "@m.xrpairp.msky130_fd_pr__pfet_01v8_lvt",
+    "pair_minus": "@m.xrpairn.msky130_fd_pr__pfet_01v8_lvt",
+    "tail": "@m.xrtail.msky130_fd_pr__pfet_01v8",
 }
 COLUMNS = ["v(out)", "v(src0)"] + [f"{device}[{quantity}]" for device in DEVICES.values() for quantity in ("vds", "vdsat")]
 

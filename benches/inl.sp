@@ -29,17 +29,35 @@ vsel2 sel2 0 0
 vtrack track 0 {vdd}
 vtrack_top track_top 0 {vdd}
 
+* saturation margins of the input pair and the tail. The extracted buffer keeps
+* its net names but not its device names, so one finger of each device is copied
+* here: voltage-controlled sources, which draw nothing from the circuit, put the
+* device's terminal voltages on a lone kit device of the drawn finger's size,
+* whose vds and vdsat are then read.
+erpp_d rpp_d 0 xdut.xbuf.foldp 0 1
+erpp_g rpp_g 0 xdut.muxo 0 1
+erpp_s rpp_s 0 xdut.xbuf.tail 0 1
+xrpairp rpp_d rpp_g rpp_s rpp_s sky130_fd_pr__pfet_01v8_lvt l=0.8 w=12.5 nf=1
+erpn_d rpn_d 0 xdut.xbuf.foldn 0 1
+erpn_g rpn_g 0 out 0 1
+erpn_s rpn_s 0 xdut.xbuf.tail 0 1
+xrpairn rpn_d rpn_g rpn_s rpn_s sky130_fd_pr__pfet_01v8_lvt l=0.8 w=12.5 nf=1
+ert_d rt_d 0 xdut.xbuf.tail 0 1
+ert_g rt_g 0 xdut.xbuf.vbp 0 1
+ert_s rt_s 0 vdd 0 1
+xrtail rt_d rt_g rt_s rt_s sky130_fd_pr__pfet_01v8 l=1 w=5 nf=1
+
 .control
 set wr_singlescale
 set wr_vecnames
 save out src0
-save @m.xdut.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xbuf.xminn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbuf.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xbuf.xmtail.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbuf.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xrpairp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xrpairn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xrtail.msky130_fd_pr__pfet_01v8[vds] @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.5n 21.6u
 wrdata inl.txt v(out) v(src0)
-+ @m.xdut.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xbuf.xminn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbuf.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xbuf.xmtail.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbuf.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xrpairp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xrpairn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xrtail.msky130_fd_pr__pfet_01v8[vds] @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end
