@@ -105,7 +105,7 @@ Bench sampler moved the codes out of range
    The pulse bench's sampling switch stepped ``hold`` by -13 mV at 0.25 V and -7 mV at 0.75 V, which gave codes of -28 and 1008 at tt. A real ADC clips at code 0 and would hide a downward settling error. The bench now samples bottom-plate, as the ADC does, and prints ``hold_spread_lsb``, the analog spread of ``hold`` within one change. It reads 0.031, 0.070 and 0.012 LSB at tt, ss_cold and ff_hot on the schematic.
 
 INL bench lost its saturation margins on the extracted buffer
-   With the extracted buffer, ``inl`` stopped at every corner with "no such vector @m.xdut.xbuf.xminp...": the bench read ``vds`` and ``vdsat`` of the pair and tail devices by name, and the extracted netlist keeps the net names but numbers its devices. The bench now copies the terminal voltages of one pair finger on each side and of one tail finger, through voltage-controlled sources that draw nothing from the circuit, onto a lone kit device of the drawn finger's size, and reads that device. On the schematic at tt the copy of the pair gives the same ``vds`` and ``vdsat`` as the pair itself (0.4908 V and 0.0707 V at a 0.25 V input), and the tail's copy 0.130 V of ``vdsat`` against 0.124 V for the schematic's 24-finger device, whose model is sized by its total width; the copy has the drawn finger's size. ``signoff sim signoff/bruinputmux.toml inl --corner tt`` on the extracted buffer gives a pair margin of 424 mV at a 0.25 V input and a tail margin of 490 mV at 0.75 V.
+   With the extracted buffer, ``inl`` stopped at every corner with "no such vector @m.xdut.xbuf.xminp...": the bench read ``vds`` and ``vdsat`` of the pair and tail devices by name, and the extracted netlist keeps the net names but numbers its devices. The bench now copies the terminal voltages of one pair finger on each side and of one tail finger, through voltage-controlled sources that draw nothing from the circuit, onto a lone kit device of the drawn finger's size, and reads that device. On the schematic at tt the copy of the pair gives the same ``vds`` and ``vdsat`` as the pair itself (0.4908 V and 0.0707 V at a 0.25 V input), and the tail's copy 0.130 V of ``vdsat`` against 0.124 V for the schematic's single 24-finger device; the copy has the size of one drawn finger, as the extracted netlist does, and the cause of the 6 mV difference was not split up by a run. ``signoff sim signoff/bruinputmux.toml inl --corner tt`` on the extracted buffer gives a pair margin of 424 mV at a 0.25 V input and a tail margin of 490 mV at 0.75 V.
 
 Bias start-up and layout
 ------------------------
