@@ -156,12 +156,20 @@ Buffer layout
 With the extracted buffer and bias, ``signoff sim signoff/bruinputmux.toml stability settle offset wakeup pulse --corner tt -j 3`` gives, at tt: phase margin 67.8 degrees at 17.1 MHz, settling 93.5 ns, ready error 0.038 mV after a change and 0.024 mV after wake-up, precharge error 1.50 mV, wake-up 4.38 us, code spread 0 LSB, hold spread 0.076 LSB, and an offset of \|mean\| + 3 sigma of 3.78 mV over 30 samples. The other cells of the macro are schematics in that run.
 
 Extracted wiring cost phase margin
-   The extracted buffer has about 7 degrees less phase margin than its schematic at every corner (67.8 against 75.4 degrees at tt), and 61.2 degrees at ff_hot against the limit of 60. The extracted netlist puts 150 to 160 fF of wire capacitance on each folding node and on the node between the nulling resistor and the compensation capacitor, and 280 fF on ``out``, where the schematic's estimated wire loads were 10 to 20 fF a node. Which of them costs the most was not split up by a run. The row is met, with little margin at ff_hot; the crossings below were simulated again on the extracted cell to look for a corner that falls under it.
+   The extracted buffer has about 7 degrees less phase margin than its schematic at every corner (67.8 against 75.4 degrees at tt), and 61.2 degrees at ff_hot against the limit of 60. The extracted netlist puts 150 to 160 fF of wire capacitance on each folding node and on the node between the nulling resistor and the compensation capacitor, and 280 fF on ``out``, where the schematic's estimated wire loads were 10 to 20 fF a node. Which of them costs the most was not split up by a run. The row was met, with little margin at ff_hot, and the crossings were simulated again on the extracted cell to look for a corner that falls under it.
+
+Phase margin missed at ss, -40 C, low passives
+   ``make crossings`` on the extracted buffer gave 59.8 degrees at ss_cold_lowrc, the only miss. Low passives shrink the compensation capacitor, which raises the unity-gain frequency to 22.5 MHz, and the nulling resistor, which moves the zero above it. Two fixes were simulated with ``signoff sim``, each at one corner at a time on the extracted buffer:
+
+   #. A fifth compensation unit (3.1 pF): 69.7 degrees at ss_cold_lowrc and 70.8 at ff_hot, but the output still slewed when ``pre`` fell, and its motion, coupled into the floating ``muxo`` through the pair's gate capacitance, raised the precharge error at ss_cold from 2.83 to 11.45 mV against the 10 mV row. Rejected.
+   #. The nulling resistor from L = 6.5 to 8.5 um (3.59 to 4.53 kOhm at tt), which moves the zero down: 63.97 degrees at ss_cold_lowrc and 65.5 at ff_hot, with settling at ss_cold 104.4 ns and the precharge error 6.09 mV there. L = 10.5 um gave 64.04 degrees, no better, with the unity-gain frequency pushed to 29.8 MHz. The resistor stays at 8.5 um; it lies in the row of sink resistors, which are 19.36 um long, so the row did not grow. The noise at tt reads 136.7 uV (``signoff sim signoff/bruinputmux.toml noise --corner tt``, extracted buffer).
+
+   The precharge error depends on how far the output has settled when ``pre`` falls, so any slower buffer pays there first; ff_hot_highrc now reads 9.76 mV.
 
 Crossings and mismatch
 ----------------------
 
-The crossings run each block's shortest bench once at the corners below, from ``sweeps/crossings.toml``, which is kept out of ``signoff/`` so that CI does not run it. The table comes from ``make crossings SWEEP_JOBS=4`` on the schematic netlists, with the bias cell extracted (capacitance only), and ``build/crossings/spec/table.md``. The offset row takes 30 mismatch samples at each corner. Every row held at every crossing, so no case was added to the locked corners. The closest are the precharge error at ff_hot_highrc (8.44 mV against 10 mV) and the switch's on-resistance ratio at fs_cold (1.75 against 2).
+The crossings run each block's shortest bench once at the corners below, from ``sweeps/crossings.toml``, which is kept out of ``signoff/`` so that CI does not run it. The table comes from ``make crossings SWEEP_JOBS=4`` with the buffer and the bias cell extracted (capacitance only) and the pad, switch and precharge cells as schematics, and ``build/crossings/spec/table.md``. The offset row takes 30 mismatch samples at each corner and gives the larger of \|mean - 3 sigma\| and \|mean + 3 sigma\|; the precharge error is the larger of the two changes in magnitude, with its sign. The first run on the extracted buffer missed the phase margin at ss_cold_lowrc (59.8 degrees against 60) and could not read the INL bench; both were mended (notes below), and the table is from the run after the fixes, in which every row held at every crossing, so no case was added to the locked corners. The closest are the precharge error at ff_hot_highrc (9.76 mV against 10 mV) and the switch's on-resistance ratio at fs_cold (1.75 against 2).
 
 .. list-table::
    :header-rows: 1
@@ -227,39 +235,39 @@ The crossings run each block's shortest bench once at the corners below, from ``
      - fs_hot
    * - Settling from connect, ns
      - 250 max
+     - 101.9
      - 94.3
-     - 90.9
-     - 73.9
-     - 98.5
-     - 87.2
-     - 85.4
-     - 87.2
-     - 90.9
+     - 81.7
+     - 118.7
+     - 93.2
+     - 89.0
+     - 93.4
+     - 94.7
    * - Ready error after a change, mV
      - 0.24 max
-     - 0.021
-     - 0.020
-     - 0.023
-     - 0.016
-     - 0.031
-     - 0.016
-     - 0.021
-     - 0.015
+     - 0.048
+     - 0.043
+     - 0.050
+     - 0.029
+     - 0.058
+     - 0.033
+     - 0.044
+     - 0.033
    * - Precharge error, mV
      - 10 max
-     - -1.83
-     - 2.75
-     - -0.49
-     - 8.44
-     - 1.64
-     - 2.35
-     - 1.69
-     - 2.30
+     - -2.87
+     - 4.54
+     - -0.85
+     - 9.76
+     - 2.80
+     - 3.93
+     - 3.09
+     - 4.06
    * - Pulse test code spread, LSB
      - 1 max
      - 0
      - 0
-     - 0
+     - 1
      - 0
      - 0
      - 0
@@ -267,44 +275,44 @@ The crossings run each block's shortest bench once at the corners below, from ``
      - 0
    * - Hold spread, LSB
      - 0.25 max
+     - 0.112
+     - 0.104
+     - 0.117
      - 0.043
-     - 0.056
+     - 0.134
+     - 0.107
+     - 0.101
      - 0.065
-     - 0.016
-     - 0.077
-     - 0.071
-     - 0.055
-     - 0.036
    * - Offset, \|mean\| + 3 sigma of 30 samples, mV
      - 6 max
-     - 3.75
-     - 3.77
-     - 3.99
-     - 4.72
-     - 3.79
-     - 4.27
-     - 3.28
-     - 4.57
+     - 3.52
+     - 3.89
+     - 3.69
+     - 4.81
+     - 3.45
+     - 4.29
+     - 3.27
+     - 4.70
    * - Endpoint INL, mV
      - 0.49 max
-     - 0.0036
-     - 0.0066
-     - 0.0105
-     - 0.0150
-     - 0.0126
-     - 0.0034
-     - 0.0050
-     - 0.0346
+     - 0.0107
+     - 0.0138
+     - 0.0107
+     - 0.0213
+     - 0.0131
+     - 0.0090
+     - 0.0141
+     - 0.0412
    * - Phase margin, deg
      - 60 min
-     - 74.1
-     - 76.4
-     - 67.6
-     - 82.3
-     - 76.3
-     - 74.6
-     - 75.9
-     - 74.7
+     - 71.3
+     - 73.2
+     - 64.0
+     - 77.8
+     - 71.2
+     - 70.5
+     - 71.4
+     - 71.4
    * - Bias start-up, us
      - 2 max
      - 0.293

@@ -300,7 +300,7 @@ set y [bars $y {vss midp midn zero} {foldp foldn vss stage1} [list \
     [list RSN2 res_high_po_2p85 2.85 $sink vss midn] \
     [list RSP2 res_high_po_2p85 2.85 $sink vss midp] \
     [list RD2 res_high_po_2p85 2.85 $sink vss vss] \
-    {RZ res_high_po_0p69 0.69 6.5 stage1 zero}]]
+    {RZ res_high_po_0p69 0.69 8.5 stage1 zero}]]
 
 # nmos cascodes, one dimension of common centroid
 set cascodes {

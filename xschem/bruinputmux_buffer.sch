@@ -183,11 +183,11 @@ C {devices/lab_pin.sym} 120 1070 0 1 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 80 1040 0 0 {name=l115 lab=enb}
 C {devices/lab_pin.sym} 120 1040 0 1 {name=l116 lab=vss}
 T {off clamp} 60 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1340 0 0 {name=RZ W=0.69 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 1340 0 0 {name=RZ W=0.69 L=8.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1310 0 1 {name=l117 lab=stage1}
 C {devices/lab_pin.sym} 100 1370 0 1 {name=l118 lab=zero}
 C {devices/lab_pin.sym} 80 1340 0 0 {name=l119 lab=vss}
-T {nulling resistor, about 3.6 k} 60 1390 0 0 0.2 0.2 {}
+T {nulling resistor, about 4.5 k, zero under the second pole at low passives} 60 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1340 0 0 {name=CC1 model=cap_mim_m3_1 W=17.4 L=17.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1310 0 1 {name=l120 lab=zero}
 C {devices/lab_pin.sym} 420 1370 0 1 {name=l121 lab=out}
