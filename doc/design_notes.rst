@@ -64,7 +64,7 @@ Falling slew short after the output grew
    With the larger compensation capacitor and 0.8 pF on ``out``, the falling slew at ss_cold read 6.99 V/us, because the mirror of W/L = 1 ran out of headroom at 1.62 V. The mirror went to W/L = 2 and the output current source to 48/0.5, which gives 8.1 V/us rising and 8.2 V/us falling (30 to 70% of a 0.5 V step, in a transient deck that is not committed). The mirror node moved to 0.86 V against 0.68 V on ``stage1``, so the systematic offset is now -0.445 mV at tt, close to its budget of 0.6 mV.
 
 A smaller nulling resistor cost the phase margin
-   Lowering RZ to cut its noise, with the second pole left where it was, dropped the phase margin to 33 to 55 degrees. RZ stays at about 3.6 kOhm.
+   Lowering RZ to cut its noise, with the second pole left where it was, dropped the phase margin to 33 to 55 degrees. RZ stayed at about 3.6 kOhm, until the extracted buffer needed more (see "Phase margin missed at ss, -40 C, low passives").
 
 Noise row still missed
    Three attempts were made at the noise row, each simulated on the schematic at tt. The figures of the third design at all three corners come from ``signoff run`` in CI; the others come from copies of the noise bench's run deck.
