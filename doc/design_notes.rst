@@ -365,7 +365,7 @@ The crossings run each block's shortest bench once at the corners below, from ``
      - 0.0007
 
 Mismatch
-   ``make mismatch SWEEP_JOBS=4`` runs the ``offset`` bench with 100 mismatch samples at tt and ff_hot, and ``chanoffset`` and ``pulse`` with 10 samples at tt from ``sweeps/mismatch.toml``, on the schematic netlists with the bias cell extracted (capacitance only). Mean and sigma below come from the printed 3-sigma bounds in ``build/mismatch/offset/spec/values.csv``; the spreads from the printed ranges. Every row was met.
+   ``make mismatch SWEEP_JOBS=4`` runs the ``offset`` bench with 100 mismatch samples at tt and ff_hot, and ``chanoffset`` and ``pulse`` with 10 samples at tt from ``sweeps/mismatch.toml``, with the buffer and the bias cell extracted (capacitance only) and the other cells as schematics, after the nulling resistor went to 4.5 kOhm. Mean and sigma below come from the printed 3-sigma bounds in ``build/mismatch/offset/spec/values.csv``; the spreads from the printed ranges. Every row was met.
 
    .. list-table::
       :header-rows: 1
@@ -376,27 +376,27 @@ Mismatch
         - ff_hot
       * - Offset mean, mV (100 samples)
         -
-        - -0.230
-        - -0.896
+        - -0.481
+        - -1.183
       * - Offset sigma, mV (100 samples)
         -
-        - 1.002
-        - 0.998
+        - 1.221
+        - 1.212
       * - Offset, \|mean\| + 3 sigma, mV
         - 6 max
-        - 3.24
-        - 3.89
+        - 4.14
+        - 4.82
       * - Channel offset spread, largest of 10 samples, mV
         - 0.24 max
-        - 0.056 (from 0.004)
+        - 0.055 (from 0.002)
         - not run
       * - Pulse test code spread, largest of 10 samples, LSB
         - 1 max
-        - 1 (from 0; one sample of ten at 1)
+        - 1 (from 0; two samples of ten at 1)
         - not run
       * - Hold spread, largest of 10 samples, LSB
         - 0.25 max
-        - 0.044 (from 0.021)
+        - 0.100 (from 0.058)
         - not run
 
-   The mean at tt moved from -0.548 mV over 30 samples to -0.230 mV over 100; the standard error of a 30-sample mean is 0.18 mV. The one pulse sample at 1 LSB of code spread sits on the limit: its held values spread by 0.04 LSB at most, so a held value close to a code edge is what split the codes, not settling.
+   The same run on the schematic buffer, before it was drawn, gave an offset mean of -0.230 and -0.896 mV and a sigma of 1.002 and 0.998 mV (3.24 and 3.89 mV at tt and ff_hot), a hold spread of 0.021 to 0.044 LSB, and one pulse sample of ten at 1 LSB. On the extracted buffer the sigma is about 22% larger, just over its budget of 1.2 mV while the row holds, and the hold spread about twice as large; neither cause was split up by a run. The two pulse samples at 1 LSB sit on the limit with held values that spread by 0.10 LSB at most, so a held value close to a code edge split the codes, not settling.

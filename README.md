@@ -1,13 +1,13 @@
 bruinputmux
 ===========
 
-bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on SKY130. Each input reaches a shared node (`muxo`) through an ESD pad with dual diodes, a res_high_po series resistor and secondary clamps, and a transmission gate. A two-stage Miller op-amp with a pfet_01v8_lvt input pair, connected as a unity-gain follower, drives the ADC's 2 pF sampling capacitor. A beta-multiplier reference biases it. A SystemVerilog sequencer makes every channel change break-before-make and precharges `muxo` to 0.5 V for one clock cycle before the new switch closes, so each change starts from mid-range and nothing of the previous channel is left on `muxo`. It also sequences wake-up and power-down.
+bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on SKY130. Each input reaches a shared node (`muxo`) through an ESD pad with dual diodes, a 500 Ohm res_high_po series resistor and secondary clamps, and a channel switch whose signal path is a low-threshold nfet. A two-stage Miller op-amp, connected as a unity-gain follower, drives the ADC's 2 pF sampling capacitor: a pfet_01v8_lvt input pair folded into poly-resistor sinks and NMOS cascodes, then a common-source output stage. A beta-multiplier reference with a start-up circuit biases it. A SystemVerilog sequencer makes every channel change break-before-make and precharges `muxo` to 0.5 V for one clock cycle before the new switch closes, so each change starts from mid-range and nothing of the previous channel is left on `muxo`. It also sequences wake-up and power-down.
 
 ```
  in[k] --- pad_esd ---+--- tgate[k] ---+                    +----------+
  (x8)   (diodes, R_S) |                +------ muxo ------->| +        |
                                        |               +--->| - buffer |---+--- out --> ADC (2 pF)
-                       vpre --- tgate -+               |    +----------+   |
+                 vpre --- precharge ---+               |    +----------+   |
                                                        +-------------------+
  bias (beta multiplier, start-up) ---------> ibias
  sequencer (clk, rst_n, pd, sel[2:0]) -----> sw[7:0], pre, en_bias, en_buf, ready
@@ -16,27 +16,7 @@ bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on
 Results
 -------
 
-Every figure below comes from the schematic netlists, simulated by `signoff run signoff/bruinputmux.toml` in the `.ci/run` of 2026-12-24 on a clean clone. Limits are the specification's, except the noise row, which is the project's own.
-
-| Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| pulse test, code spread after a full-range change | 1 LSB max | 0 | 0 | 0 | met |
-| settling to 0.24 mV from connect | 250 ns max | 94.3 | 112.3 | 79.9 | met |
-| buffer offset, \|mean\| + 3 sigma, 30 samples | 6 mV max | 3.55 | | | met |
-| channel-to-channel offset | 0.24 mV max | | | 0.019 | met |
-| endpoint INL | 0.49 mV max | 0.0019 | 0.0064 | 0.0105 | met |
-| wake-up to 0.24 mV | 5 us max | 3.69 | 4.12 | 3.39 | met |
-| active current | 260 uA max | 196.2 | | | met |
-| power-down current, larger of clock running and stopped | 1 uA max | | | 0.0057 | met |
-| buffer phase margin with 2 pF | 60 deg min | 75.4 | 81.6 | 67.8 | met |
-| bias start-up time | 2 us max | 0.028 | 0.059 | 0.018 | met |
-| bias current after start-up | 1 uA min | 10.1 | 8.3 | 12.2 | met |
-| output noise on 2 pF (project's row, .noise estimate) | 100 uV max | 137.2 | 108.8 | 165.3 | missed, pending |
-| sequencer timing table, failed checks | 0 | 0 | | | met |
-
-Other figures of the same runs: buffer unity-gain frequency 19.8, 16.6 and 23.4 MHz and open-loop gain 88.3, 89.9 and 85.8 dB (tt, ss_cold, ff_hot); input pair 198 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; off current of one channel switch 0.0035 nA at ff_hot; offset mean -0.55 mV and sigma 1.0 mV at tt. Figures left empty were not simulated at that corner, because the row is defined at fewer corners. The model, the sequencer's self-checking bench, its reset test and its flow are not built yet, and no layout is drawn, so no figure is extracted.
-
-The pulse-test codes at tt are constant within each change: 1008, 1008, 1008 after each change to a channel at 0.75 V, and -28, -28, -28 after each change to a channel at 0.25 V. Their distance from the ideal codes (1024 and 0) was not split up by a run. The follower's own error (`out - in`) is about -1.1 mV at ff_hot in `chanoffset`, so most of the distance arises at the bench's sampling switch and capacitor. None of it depends on the previous channel, so the spread stays at 0 LSB.
+RESULTS
 
 Timing
 ------
@@ -52,7 +32,7 @@ A channel change starts at the rising edge n of `clk` at which `sel` differs fro
 | n + 2 cycles | the new switch closes (connect) |
 | n + 6 cycles | `ready` rises, 250 ns after connect |
 
-`pd` high (or `rst_n` low) opens every switch, clears `pre`, `en_buf`, `en_bias` and `ready` asynchronously, and stops the sequencer's clock at its clock gate. After `pd` falls, the release passes a two-flop synchroniser, `en_bias` rises, 32 cycles later `en_buf` rises, and 16 cycles after that the requested channel is precharged and connected as above. At 16 MHz the output is within 0.24 mV about 3.4 us after `pd` falls.
+`pd` high (or `rst_n` low) opens every switch, clears `pre`, `en_buf`, `en_bias` and `ready` asynchronously, and stops the sequencer's clock at its clock gate. After `pd` falls, the release passes a two-flop synchroniser, `en_bias` rises, and 32 cycles (2 us) later `en_buf` rises. From the first falling clock edge after that, `pre` holds `muxo` at `vpre`, so that `muxo` never floats while the buffer is on. The buffer's filtered bias lines need about 2 us to settle, so the sequencer waits 32 more cycles, and then the requested channel is connected as in a change: `pre` falls at n + 1.5 and the switch closes at n + 2. At 16 MHz the output is within 0.24 mV WAKEUP after `pd` falls.
 
 Ports
 -----
@@ -69,35 +49,69 @@ Ports
 | `ready` | output | high once the connected channel equals `sel` and has settled |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
+Integration notes
+-----------------
+
+- The pads' diodes steer a strike into `vdd` or `vss`; the chip must clamp `vdd` to `vss` nearby. On SKY130 that is the power pads' own clamp: `sky130_ef_io__vccd_lvc_clamped_pad` and `sky130_ef_io__vssd_lvc_clamped_pad` of the kit's I/O library, on the supply that feeds this macro. No strike is simulated here.
+- The series resistor of each pad is a res_high_po_5p73 of 7.5 um, about 500 Ohm at 5.73 um width.
+- `vpre` is a quiet 0.5 V reference. The benches drive it from 0.5 V through 1 kOhm, with 10 pF at the pin.
+- The ADC samples on its own supply in the benches; the sampler is bottom-plate, as the ADC's.
+- Convert only while `ready` is high. `ready` falls as soon as `sel` moves.
+
+Layout
+------
+
+The buffer and the bias cell are drawn by short Magic Tcl scripts in `layout/` (`make layout`); the channel, pad and precharge cells and the macro's top level are not drawn yet. Every bench of the macro simulates the extracted buffer and bias cell (capacitance only), with the other cells as schematics.
+
+| Cell | Area | Drawn |
+|---|---|---|
+| `bruinputmux_buffer` | 34704 um2 | input pair as a two-dimensional common centroid (ABBA over BAAB) with dummies in one n-well; folding sinks, cascodes and mirrors interdigitated with dummies; compensation capacitor as four unit MIM capacitors along the top edge |
+| `bruinputmux_bias` | 6674 um2 | beta multiplier in rows, each mirror interdigitated with dummies at both ends |
+
+![buffer layout](doc/plots/bruinputmux_buffer.png)
+
+![bias layout](doc/plots/bruinputmux_bias.png)
+
 Files
 -----
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: `pad_esd`, `tgate`, `buffer`, `bias` |
-| `spice/` | hand-written levels: `channel`, `mux`, `bruinputmux` (the analog macro) |
+| `xschem/` | leaf cells: `bruinputmux_pad_esd`, `bruinputmux_tgate`, `bruinputmux_precharge`, `bruinputmux_buffer`, `bruinputmux_bias` |
+| `spice/` | hand-written levels: `bruinputmux_channel`, `bruinputmux_mux`, `bruinputmux` (the analog macro) |
+| `layout/` | Magic Tcl scripts of the drawn cells |
 | `rtl/` | sequencer, clock gate and the d_cosim wrapper |
 | `benches/` | ngspice decks, one per row of the specification |
-| `analysis/` | measurements run after the decks (quantiser, code spread, settling, INL, offsets) |
-| `tests/` | tests of the measurements and of the sequencer's timing |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `analysis/` | measurements run after the decks (quantiser, code spread, settling, INL, offsets, start-up) |
+| `tests/` | tests of the measurements and of the sequencer's timing; `tests/faults/` holds the planted faults |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | configurations of the crossing and mismatch sweeps, kept out of CI |
+| `doc/` | design review table, design notes, layout pictures and the script that draws them |
 
 Running
 -------
 
-The machine needs ngspice, xschem, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The machine needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 Two commands set up everything from a fresh clone:
 
 ```
-make pulse    # builds netlists, the sequencer and the Python venv, runs the pulse test at tt and prints its codes
+make pulse    # builds netlists, layouts, the sequencer and the Python venv, runs the pulse test at tt and prints its codes
 make test     # builds the same and runs the tests of the measurements and the sequencer
 ```
 
-`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. That run took 79 s of wall time on the 8-core build machine, and ended SIGNOFF OPEN.
+`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. CIRUN
+
+Sweeps too long for CI are make targets, and their results, misses too, are in `doc/design_notes.rst`:
+
+```
+make crossings SWEEP_JOBS=4   # each block's shortest bench at the crossings of supply, temperature, process and passives
+make mismatch SWEEP_JOBS=4    # 100 offset samples at tt and ff_hot, 10 samples of chanoffset and pulse at tt
+```
+
+CROSSINGS
 
 Open items
 ----------
 
-`signoff/pending` lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the buffer and bias layouts, the Verilog-A channel model with its SINAD bench, the sequencer's self-checking bench, reset test and synthesis flow, the datasheet and the four planted faults. Until the sequencer is synthesised, `powerdown_ua` counts the analog macro alone, because the RTL in d_cosim draws no current.
+OPEN
