@@ -151,9 +151,9 @@ Buffer layout
 
 ``layout/buffer.tcl`` draws ``bruinputmux_buffer`` in rows, from the bottom: the bias filter resistor; the two poly folding sinks, each split into two series halves and interdigitated with the halves of the nulling resistor; the NMOS cascodes in a one-dimensional common centroid with dummies (T D A B B A T B A A B D T); the NMOS bias mirror with the output driver, the enable inverter and the clamps; the PMOS bias mirror; the output load and the power-down clamps; the low-threshold cascode mirror; and the input pair. The pair is drawn as rows ABBA over BAAB in groups of six fingers (24 fingers of 12.5 um at L = 0.8 um per side), with dummies at both ends, in one n-well that is tied to the tail. Each row has metal2 buses, and nets run between the rows on metal3 spines at the left edge, where the ports are labelled. The MIM capacitors (output load, cascode gate filters, bias filter) stand in a column at the right edge, and the compensation capacitor is a row of four units of 17.4 by 17.4 um along the top edge, so that a change of its size changes only the count of units. The schematic was split into the drawn fingers and units (``RSP1``/``RSP2``, ``RSN1``/``RSN2``, ``CC1`` to ``CC4``, ``CF1`` to ``CF4``) and lost its estimated wire loads. The cell is 34704 um2.
 
-``signoff run signoff/buffer.toml`` passes DRC and LVS and gives a phase margin of 61.2 to 73.2 degrees over tt, ss_cold and ff_hot on the extracted cell (capacitance only), the least at ff_hot. The planted fault ``tests/faults/centroid.patch`` moves one finger of each side of the pair across the centroid in the layout script alone, and that run reports it as a mismatch of the pair's widths in LVS (``XMINP`` W=300 in the schematic against W=287.5 in the layout, and ``XMINN`` W=312.5).
+``signoff run signoff/buffer.toml`` passes DRC and LVS. With the first nulling resistor it gave a phase margin of 61.2 to 73.2 degrees over tt, ss_cold and ff_hot on the extracted cell (capacitance only), the least at ff_hot; with the present one (below) the ``.ci/run`` of 2026-12-25 on a clean clone gives 71.4, 76.5 and 65.5 degrees at tt, ss_cold and ff_hot. The planted fault ``tests/faults/centroid.patch`` moves one finger of each side of the pair across the centroid in the layout script alone, and that run reports it as a mismatch of the pair's widths in LVS (``XMINP`` W=300 in the schematic against W=287.5 in the layout, and ``XMINN`` W=312.5).
 
-With the extracted buffer and bias, ``signoff sim signoff/bruinputmux.toml stability settle offset wakeup pulse --corner tt -j 3`` gives, at tt: phase margin 67.8 degrees at 17.1 MHz, settling 93.5 ns, ready error 0.038 mV after a change and 0.024 mV after wake-up, precharge error 1.50 mV, wake-up 4.38 us, code spread 0 LSB, hold spread 0.076 LSB, and an offset of \|mean\| + 3 sigma of 3.78 mV over 30 samples. The other cells of the macro are schematics in that run.
+With the extracted buffer (first nulling resistor) and bias, ``signoff sim signoff/bruinputmux.toml stability settle offset wakeup pulse --corner tt -j 3`` gives, at tt: phase margin 67.8 degrees at 17.1 MHz, settling 93.5 ns, ready error 0.038 mV after a change and 0.024 mV after wake-up, precharge error 1.50 mV, wake-up 4.38 us, code spread 0 LSB, hold spread 0.076 LSB, and an offset of \|mean\| + 3 sigma of 3.78 mV over 30 samples. The other cells of the macro are schematics in that run.
 
 Extracted wiring cost phase margin
    The extracted buffer has about 7 degrees less phase margin than its schematic at every corner (67.8 against 75.4 degrees at tt), and 61.2 degrees at ff_hot against the limit of 60. The extracted netlist puts 150 to 160 fF of wire capacitance on each folding node and on the node between the nulling resistor and the compensation capacitor, and 280 fF on ``out``, where the schematic's estimated wire loads were 10 to 20 fF a node. Which of them costs the most was not split up by a run. The row was met, with little margin at ff_hot, and the crossings were simulated again on the extracted cell to look for a corner that falls under it.

@@ -44,7 +44,7 @@ Findings
      - The 2 pF capacitor and the 10 kOhm source add 53 uV and 45 uV to the buffer's 120 uV at ff_hot, so about 1% of changes would spread three codes over 2 LSB.
      - serious
      - 100 uV rms for all sources together and 70 uV for the buffer, with about 2.5 pF of compensation.
-     - ``noise`` with the project's row ``noise`` (an estimate from .noise). The schematic still misses it (165.3 uV at ff_hot), so the row stands on the pending list.
+     - ``noise`` with the project's row ``noise`` (an estimate from .noise). The circuit still misses it (163.3 uV at ff_hot with the buffer and bias extracted), so the row stands on the pending list.
    * - 7
      - The loop gain is taken around a DC point that can land in the beta multiplier's zero-current state.
      - minor

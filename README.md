@@ -16,7 +16,36 @@ bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on
 Results
 -------
 
-RESULTS
+Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone (`signoff run` on each configuration in `signoff/`). The buffer and the bias cell are simulated as extracted layouts (capacitance only) in every bench; the pads, channel switches and precharge switch are schematics, and the sequencer is RTL in d_cosim. Limits are the specification's, except the rows marked "project", which are the project's own.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| pulse test, code spread after a full-range change | 1 LSB max | 0 | 0 | 0 | met |
+| held samples' analog spread within one change (project) | 0.25 LSB max | 0.076 | 0.122 | 0.053 | met |
+| settling to 0.24 mV from connect | 250 ns max | 90.7 | 104.4 | 84.8 | met |
+| output error as `ready` rises after a change (project) | 0.24 mV max | 0.038 | 0.054 | 0.035 | met |
+| `muxo - vpre` just before connect (project) | 10 mV max | 3.48 | 6.09 | 1.55 | met |
+| buffer offset, \|mean\| + 3 sigma, 30 samples | 6 mV max | 3.78 | | | met |
+| buffer offset at the extreme corners, 30 samples (project) | 6 mV max | | 3.38 | 4.49 | met |
+| channel-to-channel offset | 0.24 mV max | | | 0.019 | met |
+| endpoint INL | 0.49 mV max | 0.0117 | 0.0086 | 0.0208 | met |
+| wake-up to 0.24 mV | 5 us max | 4.38 | 4.42 | 4.37 | met |
+| output error as `ready` rises after wake-up (project) | 0.24 mV max | 0.025 | 0.097 | 0.020 | met |
+| active current | 260 uA max | 196.6 | | | met |
+| power-down current, larger of clock running and stopped | 1 uA max | | | 0.0065 | met |
+| buffer phase margin with 2 pF (also in `signoff/buffer.toml`) | 60 deg min | 71.4 | 76.5 | 65.5 | met |
+| bias start-up time, worst of enable, 100 us and 10 ms ramps and brown-out | 2 us max | 0.208 | 0.422 | 0.167 | met |
+| bias current after start-up (also in `signoff/bias.toml`) | 1 uA min | 10.55 | 8.72 | 12.66 | met |
+| channel switch on-resistance, largest over 0.25 to 0.80 V (project) | 2000 Ohm max | 299 | 855 | 228 | met |
+| channel switch on-resistance, 0.80 V over 0.75 V (project) | 2 max | | 1.65 | | met |
+| channel switch off current (project) | 0.1 nA max | | | 0.00086 | met |
+| sequencer timing table, failed checks (project) | 0 | 0 | | | met |
+| output noise on 2 pF (project, .noise estimate) | 100 uV max | 136.7 | 109.6 | 163.3 | missed, pending |
+| endpoint INL, stretch | 0.24 mV max | 0.0117 | 0.0086 | 0.0208 | met, gates nothing |
+
+Corners: tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C with high passives; ff_hot is 1.98 V, 85 C with low passives. Figures left empty were not simulated at that corner, because the row is defined at fewer corners. `signoff/buffer.toml` and `signoff/bias.toml` end SIGNOFF PASS: DRC clean and LVS matched for both cells, and the planted fault `tests/faults/centroid.patch` (one finger of the input pair wired across the centroid) fails LVS of the buffer. The main configuration ends SIGNOFF OPEN, with the planted fault `tests/faults/startup_gate.patch` caught by `startup_current`, and only the items of `signoff/pending` open.
+
+Other figures of the same run: buffer unity-gain frequency 20.0, 17.4 and 22.7 MHz and open-loop gain 88.1, 89.7 and 85.7 dB (tt, ss_cold, ff_hot); input pair 197 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; offset mean -0.56 mV and sigma 1.07 mV at tt over 30 samples; active current 253.5 uA at ff_hot; pin capacitance 0.56 to 0.65 pF; bias current as the supply passes 1.62 V 8.72 to 12.60 uA over the three corners and the ramp and brown-out cases. The model, the sequencer's self-checking bench, its reset test and its flow are not built yet.
 
 Timing
 ------
@@ -32,7 +61,7 @@ A channel change starts at the rising edge n of `clk` at which `sel` differs fro
 | n + 2 cycles | the new switch closes (connect) |
 | n + 6 cycles | `ready` rises, 250 ns after connect |
 
-`pd` high (or `rst_n` low) opens every switch, clears `pre`, `en_buf`, `en_bias` and `ready` asynchronously, and stops the sequencer's clock at its clock gate. After `pd` falls, the release passes a two-flop synchroniser, `en_bias` rises, and 32 cycles (2 us) later `en_buf` rises. From the first falling clock edge after that, `pre` holds `muxo` at `vpre`, so that `muxo` never floats while the buffer is on. The buffer's filtered bias lines need about 2 us to settle, so the sequencer waits 32 more cycles, and then the requested channel is connected as in a change: `pre` falls at n + 1.5 and the switch closes at n + 2. At 16 MHz the output is within 0.24 mV WAKEUP after `pd` falls.
+`pd` high (or `rst_n` low) opens every switch, clears `pre`, `en_buf`, `en_bias` and `ready` asynchronously, and stops the sequencer's clock at its clock gate. After `pd` falls, the release passes a two-flop synchroniser, `en_bias` rises, and 32 cycles (2 us) later `en_buf` rises. From the first falling clock edge after that, `pre` holds `muxo` at `vpre`, so that `muxo` never floats while the buffer is on. The buffer's filtered bias lines need about 2 us to settle, so the sequencer waits 32 more cycles, and then the requested channel is connected as in a change: `pre` falls at n + 1.5 and the switch closes at n + 2. At 16 MHz the output is within 0.24 mV 4.37 to 4.42 us after `pd` falls (the wake-up row above).
 
 Ports
 -----
@@ -100,7 +129,7 @@ make pulse    # builds netlists, layouts, the sequencer and the Python venv, run
 make test     # builds the same and runs the tests of the measurements and the sequencer
 ```
 
-`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. CIRUN
+`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The run of 2026-12-25 on a clean clone with an empty HOME took 169 s of wall time on the 8-core build machine. It ended SIGNOFF PASS on `signoff/bias.toml` and `signoff/buffer.toml` and SIGNOFF OPEN on `signoff/bruinputmux.toml`.
 
 Sweeps too long for CI are make targets, and their results, misses too, are in `doc/design_notes.rst`:
 
@@ -109,9 +138,9 @@ make crossings SWEEP_JOBS=4   # each block's shortest bench at the crossings of 
 make mismatch SWEEP_JOBS=4    # 100 offset samples at tt and ff_hot, 10 samples of chanoffset and pulse at tt
 ```
 
-CROSSINGS
+The last crossing run, with the buffer and bias extracted, met every row at ss and ff at 1.62 V and 85 C, ss at -40 C with low passives, ff at 1.98 V and 85 C with high passives, and sf and fs at both temperature ends. Its first pass missed the phase margin at ss, -40 C, low passives (59.8 degrees), which a larger nulling resistor mended (64.0 degrees). The closest figures are the precharge error at ff, 1.98 V, 85 C, high passives (9.76 mV against 10 mV) and the switch's on-resistance ratio at fs, -40 C (1.75 against 2). Over 100 mismatch samples the offset is 4.14 mV at tt and 4.82 mV at ff_hot (\|mean\| + 3 sigma, 6 mV max); two of ten pulse-test samples at tt spread their codes by 1 LSB, on the limit. The tables are in `doc/design_notes.rst`.
 
 Open items
 ----------
 
-OPEN
+`signoff/pending` lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the Verilog-A channel model with its command bench and FFT bench, the sequencer's self-checking bench, reset test and synthesis flow, the datasheet and two planted faults (the compensation capacitor four times larger, and the precharge overlapping the new switch). The noise row, the project's own, stays missed after three recorded attempts (`doc/design_notes.rst`). Until the sequencer is synthesised, `powerdown_ua` counts the analog macro alone, because the RTL in d_cosim draws no current. The channel, pad and precharge cells and the macro's top level are not drawn yet, so they are simulated as schematics.
