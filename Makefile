@@ -25,7 +25,7 @@ build/%.spice: xschem/%.sch | build
 layout: $(LAYOUTS)
 
 # each script draws its bruinputmux_ cell in the current folder and writes its gds
-build/layout/bruinputmux_%.gds: layout/%.tcl | build
+build/layout/bruinputmux_%.gds: layout/%.tcl layout/common/draw.tcl | build
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	test -s $@
