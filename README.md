@@ -108,7 +108,7 @@ Files
 |---|---|
 | `xschem/` | leaf cells: `bruinputmux_pad_esd`, `bruinputmux_tgate`, `bruinputmux_precharge`, `bruinputmux_buffer`, `bruinputmux_bias` |
 | `spice/` | hand-written levels: `bruinputmux_channel`, `bruinputmux_mux`, `bruinputmux` (the analog macro) |
-| `layout/` | Magic Tcl scripts of the drawn cells |
+| `layout/` | Magic Tcl scripts of the drawn cells, and their shared drawing primitives (paint, vias, taps, device placement, buses) in `layout/common/draw.tcl` |
 | `rtl/` | sequencer, clock gate and the d_cosim wrapper |
 | `benches/` | ngspice decks, one per row of the specification |
 | `analysis/` | measurements run after the decks (quantiser, code spread, settling, INL, offsets, start-up) |
