@@ -11,7 +11,7 @@ PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 # the measurement scripts that signoff runs take python3 from the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing crossings mismatch plots
+.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing crossings mismatch plots datasheet
 
 all: netlists rtl layout
 
@@ -71,6 +71,20 @@ crossings: all venv
 mismatch: all venv
 	signoff sim signoff/bruinputmux.toml offset --corner tt,ff_hot --samples 100 -j $(SWEEP_JOBS) --out build/mismatch/offset
 	signoff sim sweeps/mismatch.toml chanoffset pulse --corner tt --samples 10 -j $(SWEEP_JOBS) --out build/mismatch/channel
+
+# datasheet curves from fresh runs at the three corners, outside ci
+DATASHEET_RUNS := build/datasheet
+DOC_VENV := build/docvenv
+
+$(DOC_VENV)/ready: requirements.txt doc/requirements.txt | build
+	/usr/bin/python3 -m venv $(DOC_VENV)
+	$(DOC_VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt -r doc/requirements.txt
+	touch $@
+
+datasheet: all venv $(DOC_VENV)/ready
+	signoff sim signoff/bruinputmux.toml settle inl pulse wakeup --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/corners
+	signoff sim signoff/bruinputmux.toml settle --corner tt --at rsource=1,10k,20k -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/source
+	$(DOC_VENV)/bin/python doc/plots/datasheet.py $(DATASHEET_RUNS) doc/plots
 
 clean:
 	rm -rf build

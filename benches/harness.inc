@@ -8,15 +8,16 @@
 vdd vdd 0 {vdd}
 vdd_adc vdd_adc 0 {vdd}
 
-* inputs from 10 kohm
-rsrc0 src0 in0 10k
-rsrc1 src1 in1 10k
-rsrc2 src2 in2 10k
-rsrc3 src3 in3 10k
-rsrc4 src4 in4 10k
-rsrc5 src5 in5 10k
-rsrc6 src6 in6 10k
-rsrc7 src7 in7 10k
+* inputs from 10 kohm, swept for the datasheet
+.param rsource = 10k
+rsrc0 src0 in0 {rsource}
+rsrc1 src1 in1 {rsource}
+rsrc2 src2 in2 {rsource}
+rsrc3 src3 in3 {rsource}
+rsrc4 src4 in4 {rsource}
+rsrc5 src5 in5 {rsource}
+rsrc6 src6 in6 {rsource}
+rsrc7 src7 in7 {rsource}
 
 * precharge level
 vpre_src pre_src 0 0.5
