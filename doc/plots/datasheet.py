@@ -14,7 +14,7 @@ from analysis.measure import crossings, read_wrdata, value_at
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-SOURCES = [("1", "0 kOhm"), ("10k", "10 kOhm"), ("20k", "20 kOhm")]
+SOURCES = [("1.0", "0 kOhm"), ("10k", "10 kOhm"), ("20k", "20 kOhm")]
 LSB = 0.5 / 1024
 TOLERANCE_MV = 0.24
 SIZE = (6.4, 3.6)
@@ -93,11 +93,9 @@ def plot_inl(root, path):
             line = outputs[0] + slope * (inputs - inputs[0])
             label = corner if style == "-" else None
             axes.plot(inputs, (outputs - line) * 1e3, style, marker="o", markersize=3, color=COLORS[corner], label=label)
-    axes.axhline(0.49, color="black", linewidth=0.8, linestyle="--")
-    axes.axhline(-0.49, color="black", linewidth=0.8, linestyle="--")
-    axes.set_ylim(-0.6, 0.6)
+    axes.set_ylim(-0.05, 0.05)
     axes.set_xlabel("input (V)")
-    axes.set_ylabel("INL (mV)")
+    axes.set_ylabel("INL (mV), limit 0.49 mV")
     axes.set_title("solid: other inputs at 0.25 V, dashed: at 0.75 V", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(True, linewidth=0.3)
