@@ -56,15 +56,17 @@ module sequencer #(
     assign awake = awake_sync[1];
 
     // channel control
-    state_t                  state;
-    logic [COUNT_BITS-1:0]   count;
-    logic [2:0]              channel;
+    // sw is the only record of the connected channel, and all zero means none.
+    state_t                state;
+    logic [COUNT_BITS-1:0] count;
+    logic                  requested;
+
+    assign requested = sw[sel];
 
     always_ff @(posedge gated_clk or posedge sleep) begin
         if (sleep) begin
             state   <= WAKE_SYNC;
             count   <= '0;
-            channel <= '0;
             sw      <= '0;
             en_bias <= 1'b0;
             en_buf  <= 1'b0;
@@ -93,30 +95,33 @@ module sequencer #(
 
                 WAKE_BUFFER: begin
                     count <= count + 1'b1;
-                    if (count == COUNT_BITS'(BUFFER_WAIT - 1)) begin
-                        channel <= sel;
-                        state   <= BREAK;
-                    end
+                    if (count == COUNT_BITS'(BUFFER_WAIT - 1)) state <= BREAK;
                 end
 
                 BREAK: state <= PRECHARGE;
 
+                // the request standing at this edge is connected, even one that
+                // replaced the request which started the change
                 PRECHARGE: begin
-                    sw[channel] <= 1'b1;
-                    count       <= '0;
-                    state       <= SETTLE;
+                    sw    <= 8'b1 << sel;
+                    count <= '0;
+                    state <= SETTLE;
                 end
 
                 SETTLE: begin
                     count <= count + 1'b1;
-                    if (count == COUNT_BITS'(SETTLE_WAIT - 1)) state <= CONNECTED;
+                    if (!requested) begin
+                        sw    <= '0;
+                        state <= BREAK;
+                    end else if (count == COUNT_BITS'(SETTLE_WAIT - 1)) begin
+                        state <= CONNECTED;
+                    end
                 end
 
                 CONNECTED: begin
-                    if (sel != channel) begin
-                        sw      <= '0;
-                        channel <= sel;
-                        state   <= BREAK;
+                    if (!requested) begin
+                        sw    <= '0;
+                        state <= BREAK;
                     end
                 end
 
@@ -135,6 +140,6 @@ module sequencer #(
     end
 
     // ready drops as soon as sel moves away from the connected channel
-    assign ready = (state == CONNECTED) & (sel == channel) & awake & ~sleep;
+    assign ready = (state == CONNECTED) & requested & awake & ~sleep;
 
 endmodule
