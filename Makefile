@@ -11,7 +11,7 @@ PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 # the measurement scripts that signoff runs take python3 from the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing crossings mismatch plots
+.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing sequencer-bench crossings mismatch plots
 
 all: netlists rtl layout
 
@@ -80,3 +80,15 @@ build/sequencer_tb.vvp: rtl/clock_gate.sv rtl/sequencer.sv tests/sequencer_tb.sv
 
 sequencer-timing: build/sequencer_tb.vvp
 	vvp -n $<
+
+# the images are compiled on every run, so a patched copy of the rtl is never
+# judged from an older image
+SEQUENCER_BENCH := rtl/clock_gate.sv rtl/sequencer.sv tests/sequencer_model.sv tests/sequencer_bench.sv
+SEQUENCER_RESET := rtl/clock_gate.sv rtl/sequencer.sv tests/sequencer_reset.sv
+SEED ?=
+
+sequencer-bench: | build
+	iverilog -g2012 -o build/sequencer_bench.vvp $(SEQUENCER_BENCH)
+	iverilog -g2012 -o build/sequencer_reset.vvp $(SEQUENCER_RESET)
+	vvp -n build/sequencer_bench.vvp $(if $(SEED),+seed=$(SEED))
+	vvp -n build/sequencer_reset.vvp
