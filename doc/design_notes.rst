@@ -400,3 +400,9 @@ Mismatch
         - not run
 
    The same run on the schematic buffer, before it was drawn, gave an offset mean of -0.230 and -0.896 mV and a sigma of 1.002 and 0.998 mV (3.24 and 3.89 mV at tt and ff_hot), a hold spread of 0.021 to 0.044 LSB, and one pulse sample of ten at 1 LSB. On the extracted buffer the sigma is about 22% larger, just over its budget of 1.2 mV while the row holds, and the hold spread about twice as large; neither cause was split up by a run. The two pulse samples at 1 LSB sit on the limit with held values that spread by 0.10 LSB at most, so a held value close to a code edge split the codes, not settling.
+
+Sequencer
+---------
+
+Superseded request still connected
+   With the first RTL, the self-checking bench (``make sequencer-bench``, Icarus, seed 1) reported 7952 failed comparisons, the first in its case ``request_during_break``. A request for channel 6 that arrived one cycle into a change to channel 2 left channel 2 connected at n + 2, where the reference model connects channel 6. The sequencer latched the requested channel at the break edge and looked at ``sel`` again only once the new channel had settled, so an abandoned source stayed connected for five cycles and the newest request waited seven cycles more. The connect edge now loads ``sw`` from ``sel``, and a request that arrives while the new channel settles starts a new change at the next rising edge. ``sw`` is now the only record of the connected channel, which power-down clears to none. The bench then reads 0 failures and the reset test 0 unknown outputs. The analog benches change ``sel`` only from a settled channel, and ``settle`` at tt (``signoff sim``, extracted buffer and bias) gives the same figures as before the change: 90.7 ns, 0.038 mV and 3.48 mV.
