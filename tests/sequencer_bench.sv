@@ -8,6 +8,7 @@ module sequencer_bench;
     // changes in the same time step as clk
     localparam realtime MARGIN = 0.1;
 
+    // waits of the timing table, in cycles
     localparam int BIAS_WAIT = 32;
     localparam int BUFFER_WAIT = 32;
     localparam int SETTLE_WAIT = 4;
@@ -358,7 +359,7 @@ module sequencer_bench;
         pd = 1'b0;
         wake_on(sel);
 
-        // across a falling edge, during the precharge of a change
+        // across the falling edge that would raise pre in a change
         request(3);
         rise();
         at(25);

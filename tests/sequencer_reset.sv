@@ -8,11 +8,7 @@ module sequencer_reset;
     localparam int WAKE_LIMIT = 90;
     localparam int MESSAGE_LIMIT = 20;
 
-    // every unit is a separate sequencer, so each starts from unknown registers
-    // unit 0: reset with the clock running
-    // unit 1: reset with the clock stopped low
-    // unit 2: pd at power-up with rst_n never asserted
-    // unit 3: reset with the clock stopped high
+    // one sequencer for each case, so that every case starts from unknown registers
     logic [UNITS-1:0] clk = 4'b1000;
     logic [UNITS-1:0] rst_n = '1;
     logic [UNITS-1:0] pd = '0;

@@ -61,6 +61,8 @@ A channel change starts at the rising edge n of `clk` at which `sel` differs fro
 | n + 2 cycles | the new switch closes (connect) |
 | n + 6 cycles | `ready` rises, 250 ns after connect |
 
+A request that arrives before connect replaces the pending one, and the channel requested at the connecting edge is the one that closes, because `muxo` is precharged whichever channel follows. A request that arrives after connect starts a new change at the next rising edge.
+
 `pd` high (or `rst_n` low) opens every switch, clears `pre`, `en_buf`, `en_bias` and `ready` asynchronously, and stops the sequencer's clock at its clock gate. After `pd` falls, the release passes a two-flop synchroniser, `en_bias` rises, and 32 cycles (2 us) later `en_buf` rises. From the first falling clock edge after that, `pre` holds `muxo` at `vpre`, so that `muxo` never floats while the buffer is on. The buffer's filtered bias lines need about 2 us to settle, so the sequencer waits 32 more cycles, and then the requested channel is connected as in a change: `pre` falls at n + 1.5 and the switch closes at n + 2. At 16 MHz the output is within 0.24 mV 4.37 to 4.42 us after `pd` falls (the wake-up row above).
 
 Ports
