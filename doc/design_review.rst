@@ -79,7 +79,7 @@ Findings
 Review of the first landed circuit
 ----------------------------------
 
-The first circuit was reviewed by reading its netlists and benches and by simulation at the three corners, at crossings of the supply, temperature, process and passive ranges, and with 30 to 100 mismatch samples. Every binding row held on the schematic wherever it was run. The findings below are faults of the design or of its benches that no row caught. Two later findings (20 and 22) came from a reading of the amended plan.
+The first circuit was reviewed by reading its netlists and benches and by simulation at the three corners, at crossings of the supply, temperature, process and passive ranges, and with 30 to 100 mismatch samples. Every binding row held on the schematic wherever it was run. The findings below are faults of the design or of its benches that no row caught. Three findings (21, 22 and 24) came from a later reading of the amended plan.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +140,13 @@ The first circuit was reviewed by reading its netlists and benches and by simula
      - minor
      - Time from the supply reaching its final value, and print the current as the supply passes 1.62 V.
      - ``startup`` with the 10 ms ramp case.
+   * - 23
+     - ``sel`` changes again one cycle into a change. The first request's channel still closes at n + 2 and stays on for five cycles, so an abandoned source is connected for 313 ns and the newest request waits seven more cycles.
+     - minor
+     - At the connect edge the sequencer closes the switch of the request standing at that edge, since ``muxo`` is already precharged. A request after connect starts a new change at the next rising edge, also while the channel settles.
+     - ``sequencer.failures`` under ``logic_bench``, with the cases ``request_during_break``, ``request_during_precharge``, ``request_on_connect_edge``, ``request_after_connect_edge``, ``request_while_settling``, ``request_withdrawn`` and ``request_during_wakeup`` of ``tests/sequencer_bench.sv`` and its random run. The RTL before the fix fails 7952 checks there.
+   * - 24
+     - A ``pd`` pulse shorter than a cycle, or ``pd`` with the clock stopped before the next edge, clears the outputs. A state register that survived would reload ``sw``, ``en_buf`` and ``ready`` for one cycle at the first edge after wake-up, with the output far off.
+     - minor
+     - ``pd`` clears the state, the counters and the connected channel with the outputs, and every wake-up precharges and connects the requested channel even when ``sel`` has not changed.
+     - ``logic_bench`` with the cases ``pd_clock_stopped``, ``pd_clock_stopped_high``, ``pd_before_next_edge``, ``pd_short_pulse``, ``pd_mid_change``, ``wake_same_channel``, ``pd_next_to_edge`` and ``reset_mid_change``; ``logic_reset`` checks every output for unknowns after reset and power-down.
