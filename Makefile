@@ -11,9 +11,9 @@ PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 # the measurement scripts that signoff runs take python3 from the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing crossings mismatch plots
+.PHONY: all netlists rtl layout model venv test pulse clean sequencer-timing crossings mismatch plots
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,11 @@ doc/plots/%.png: build/layout/%.gds doc/plots/layout.py
 	$(PYTHON_EXE) doc/plots/layout.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 rtl: build/sequencer.vvp
+
+model: build/channel.osdi
+
+build/channel.osdi: model/channel.va | build
+	openvaf $< -o $@
 
 build/sequencer.vvp: $(RTL) | build
 	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL)

@@ -1,0 +1,93 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+// input pad: source resistance into the pin, series resistor to the switch side
+module channel_pad(src, core);
+    inout src, core;
+    electrical src, core, pin;
+
+    parameter real r_source = 10e3 from (0:inf);
+    parameter real r_series = 500 from (0:inf);
+    parameter real c_pin = 0.5e-12 from [0:inf);
+    parameter real c_pin_slope = 0 ;
+    parameter real c_core = 0.1e-12 from [0:inf);
+    parameter real c_core_slope = 0;
+    parameter real v_mid = 0.5;
+
+    analog begin
+        I(src, pin) <+ V(src, pin) / r_source;
+        I(pin, core) <+ V(pin, core) / r_series;
+
+        // junction capacitance linear in voltage about mid-range
+        I(pin) <+ ddt(c_pin * V(pin) + 0.5 * c_pin_slope * (V(pin) - v_mid) * (V(pin) - v_mid));
+        I(core) <+ ddt(c_core * V(core) + 0.5 * c_core_slope * (V(core) - v_mid) * (V(core) - v_mid));
+    end
+endmodule
+
+// pass switch: conductance smooth in its control voltage, threshold rising with the signal
+module channel_switch(a, b, ctrl);
+    inout a, b;
+    input ctrl;
+    electrical a, b, ctrl;
+
+    parameter real k = 10e-3 from (0:inf);
+    parameter real vt = 0.5;
+    parameter real body = 0;
+    parameter real v_ref = 0.25;
+    parameter real slope = 0.03 from (0:inf);
+    parameter real c_channel = 0 from [0:inf);
+    parameter real g_off = 1e-12 from [0:inf);
+
+    real v_channel, overdrive, drive;
+
+    analog begin
+        v_channel = 0.5 * (V(a) + V(b));
+        overdrive = V(ctrl) - v_channel - vt - body * (v_channel - v_ref);
+        drive = slope * ln(1 + exp(overdrive / slope));
+        I(a, b) <+ (k * drive + g_off) * V(a, b);
+
+        // channel charge taken from both sides as the switch closes
+        I(a) <+ ddt(-0.5 * c_channel * drive);
+        I(b) <+ ddt(-0.5 * c_channel * drive);
+        I(ctrl) <+ ddt(c_channel * drive);
+    end
+endmodule
+
+// unity-gain follower into its load
+module channel_buffer(inp, out, noise);
+    inout inp, out;
+    input noise;
+    electrical inp, out, noise, stage1, stage2;
+
+    parameter real ugf = 20e6 from (0:inf);
+    parameter real gain = 1e4 from (1:inf);
+    parameter real f2 = 60e6 from (0:inf);
+    parameter real slew_up = 10e6 from (0:inf);
+    parameter real slew_down = 10e6 from (0:inf);
+    parameter real offset = 0;
+    parameter real r_out = 100 from (0:inf);
+    parameter real c_input = 0.07e-12 from [0:inf);
+    parameter real c_gate = 0.6e-12 from [0:inf);
+    parameter real c_stage = 1e-12 from (0:inf);
+
+    real error, limit, current, v_lin, gm, tail, spread;
+
+    analog begin
+        // first stage: a transconductor that saturates at the slewing current
+        error = V(inp) + V(noise) + offset - V(out);
+        limit = c_stage * (0.5 * (slew_up + slew_down) + 0.5 * (slew_up - slew_down) * tanh(error / 0.01));
+        gm = 2 * `M_PI * ugf * c_stage;
+        v_lin = c_stage * 0.5 * (slew_up + slew_down) / gm;
+        current = limit * tanh(error / v_lin);
+        I(stage1) <+ -current + V(stage1) * gm / gain + ddt(c_stage * V(stage1));
+
+        // second pole and output stage
+        I(stage2) <+ V(stage2) - V(stage1) + ddt(V(stage2) / (2 * `M_PI * f2));
+        I(out) <+ (V(out) - V(stage2)) / r_out;
+
+        // the pair's gate to its tail, which follows the lower of the two inputs
+        spread = 0.5 * v_lin;
+        tail = V(inp) - spread * ln(0.5 * (1 + exp((V(inp) - V(out)) / spread)));
+        I(inp) <+ ddt(c_input * V(inp) + c_gate * (V(inp) - tail));
+    end
+endmodule
