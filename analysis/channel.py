@@ -6,7 +6,7 @@ import subprocess
 
 import numpy as np
 
-from analysis.measure import MeasureError
+from analysis.measure import MeasureError, read_wrdata, value_at
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = os.path.join(ROOT, "build", "channel.osdi")
@@ -15,6 +15,9 @@ EDGE = 0.2e-9
 LOAD = 2e-12
 SOURCE = 10e3
 LEVELS = (0.25, 0.5, 0.75)
+STEP_TIME = 200.1e-9
+STEP_FINAL = 990e-9
+STEP_WINDOW = 400e-9
 NOISE_STEP = 250e-9
 
 
@@ -117,25 +120,106 @@ def fit_capacitance(levels, values):
     return float(values[1]), float((values[2] - values[0]) / (levels[2] - levels[0]))
 
 
-def fit_poles(ugf, phase, r_out, load=LOAD):
-    """First-stage unity-gain frequency and second pole that give the loop's crossing and phase.
+def follower_response(values, times, gain, r_out, load=LOAD):
+    """Unit-step response of the model's follower, linearised, at times after the step.
 
-    The output stage's own pole with the load is kept apart; the second pole takes the rest of
-    the phase lag beyond 90 degrees.
+    values are the first stage's unity-gain frequency, the zero of the compensation path and
+    the second and third poles; the output stage's pole with the load comes from r_out.
     """
-    if not (ugf > 0 and r_out > 0 and -180 < phase < -90):
-        raise MeasureError(f"loop crossing {ugf:g} Hz at {phase:g} degrees cannot be fitted")
-    output_pole = 1 / (2 * math.pi * r_out * load)
-    rest = -phase - 90 - math.degrees(math.atan(ugf / output_pole))
-    second = ugf / math.tan(math.radians(rest)) if rest > 0.01 else 1e12
-    first = ugf * abs((1 + 1j * ugf / second) * (1 + 1j * ugf / output_pole))
-    return first, second
+    ugf, zero, second, third = values
+    omega = 2 * math.pi * ugf
+    tau = 1 / (2 * math.pi * zero)
+    second, third = 2 * math.pi * second, 2 * math.pi * third
+    output = 1 / (r_out * load)
+    matrix = np.array([
+        [-omega / gain, 0.0, 0.0, -omega],
+        [second * (1 - tau * omega / gain), -second, 0.0, -second * tau * omega],
+        [0.0, third, -third, 0.0],
+        [0.0, 0.0, output, -output],
+    ])
+    drive = np.array([omega, second * tau * omega, 0.0, 0.0])
+    final = -np.linalg.solve(matrix, drive)
+    eigenvalues, vectors = np.linalg.eig(matrix)
+    weights = np.linalg.solve(vectors, -final)
+    states = (vectors[None, :, :] * np.exp(np.outer(times, eigenvalues))[:, None, :]) @ weights
+    return (final[3] + states[:, 3].real) / final[3]
+
+
+def loop_crossing(values, gain, r_out, load=LOAD):
+    """Unity-gain frequency and phase margin of the model's own loop."""
+    ugf, zero, second, third = values
+    frequency = np.logspace(3, 10, 14001)
+    s = 2j * math.pi * frequency
+    loop = (gain / (1 + s * gain / (2 * math.pi * ugf)) * (1 + s / (2 * math.pi * zero))
+            / ((1 + s / (2 * math.pi * second)) * (1 + s / (2 * math.pi * third)) * (1 + s * r_out * load)))
+    below = np.nonzero(np.abs(loop) < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the model's loop gain never falls below one")
+    index = below[0]
+    return float(frequency[index]), float(180 + np.degrees(np.unwrap(np.angle(loop))[index]))
+
+
+def fit_follower(times, response, gain, r_out, first):
+    """Fit the follower's small-step response by least squares, from the best of a coarse grid."""
+    low = np.log([first / 20, 1e5, 1e6, 1e6])
+    high = np.log([first * 5, 1e10, 1e11, 1e11])
+
+    def residual(point):
+        return follower_response(np.exp(np.clip(point, low, high)), times, gain, r_out) - response
+
+    def cost(point):
+        return float(np.sum(residual(point) ** 2))
+
+    starts = [np.log([first * scale, first * zero, first * second, 1e10])
+              for scale in (0.3, 0.5, 0.7, 1.0, 1.4, 2.0)
+              for zero in (0.2, 0.4, 0.7, 1.0, 1.5, 3.0)
+              for second in (1.5, 3.0, 6.0, 12.0)]
+    point = min(starts, key=cost)
+    current = cost(point)
+    damping = 1e-3
+    for _ in range(300):
+        base = residual(point)
+        jacobian = np.empty((len(base), len(point)))
+        for index in range(len(point)):
+            shifted = point.copy()
+            shifted[index] += 1e-6
+            jacobian[:, index] = (residual(shifted) - base) / 1e-6
+        normal = jacobian.T @ jacobian
+        ridge = damping * np.diag(np.diag(normal)) + 1e-9 * np.max(np.diag(normal)) * np.eye(len(point))
+        trial = np.clip(point + np.linalg.solve(normal + ridge, -jacobian.T @ base), low, high)
+        trial_cost = cost(trial)
+        if trial_cost < current:
+            done = current - trial_cost < 1e-9 * current
+            point, current, damping = trial, trial_cost, damping / 3
+            if done:
+                break
+        else:
+            damping *= 10
+            if damping > 1e8:
+                break
+    rms = math.sqrt(current / len(times))
+    if not rms < 0.02:
+        raise MeasureError(f"the follower's step response is fitted only to {rms:.3g} of the step rms")
+    ugf, zero, second, third = np.exp(np.clip(point, low, high))
+    return {"ugf": ugf, "f_zero": zero, "f2": second, "f3": third}, rms
+
+
+def step_response(time, columns):
+    """Normalised response of the follower to the block run's 20 mV step, on a 0.5 ns grid."""
+    before = value_at(time, columns["v(out)"], STEP_TIME - 1e-9)
+    after = value_at(time, columns["v(out)"], STEP_TIME + STEP_FINAL)
+    if abs(after - before) < 0.01:
+        raise MeasureError("the follower did not follow its 20 mV step")
+    times = np.arange(1, int(STEP_WINDOW / 0.5e-9) + 1) * 0.5e-9
+    response = (np.interp(STEP_TIME + times, time, columns["v(out)"]) - before) / (after - before)
+    return times, response
 
 
 def block_runs(corner):
     """Simulate the switch, pad, mux and buffer at the corner and fit the model's parameters."""
     switch_text = run(transistor_deck(os.path.join(ROOT, "model", "switch.sp"), corner), "blocks_switch", corner.folder)
     rows = block_lines(switch_text, "level")
+    gate = block_lines(switch_text, "gate")[0]
     levels = [row["level"] for row in rows]
     pick = lambda name: [row[name] for row in rows]
     c_pin, c_pin_slope = fit_capacitance(levels, pick("cpin"))
@@ -149,9 +233,13 @@ def block_runs(corner):
         raise MeasureError("the buffer's operating point has no bias")
     r_out = block_lines(buffer_text, "output")[0]["resistance"]
     offset = block_lines(buffer_text, "offset")[0]["voltage"]
-    slew = block_lines(run(transistor_deck(os.path.join(ROOT, "model", "slew.sp"), corner), "blocks_slew",
-                           corner.folder), "slew")[0]
-    ugf, second = fit_poles(loop["ugf"], loop["phase"], r_out)
+    step_text = run(transistor_deck(os.path.join(ROOT, "model", "step.sp"), corner), "blocks_step", corner.folder)
+    slew = block_lines(step_text, "slew")[0]
+    time, columns = read_wrdata(os.path.join(corner.folder, "step.txt"), ["v(out)", "v(in)"])
+    times, response = step_response(time, columns)
+    follower, fit_rms = fit_follower(times, response, loop["gain"], r_out, loop["ugf"])
+    model_ugf, model_margin = loop_crossing([follower[key] for key in ("ugf", "f_zero", "f2", "f3")],
+                                            loop["gain"], r_out)
 
     return {
         "corner": corner.name,
@@ -164,13 +252,12 @@ def block_runs(corner):
             "c_core": channel - c_pin,
             "c_core_slope": channel_slope - c_pin_slope,
         },
-        "switch": fit_switch(levels, pick("ron"), corner.vdd),
+        "switch": {**fit_switch(levels, pick("ron"), corner.vdd), "c_channel": gate["on"] - gate["off"]},
         "precharge": fit_switch(levels, pick("rpre"), corner.vdd),
         "mux": {"c_mux": c_mux},
         "buffer": {
-            "ugf": ugf,
+            **follower,
             "gain": loop["gain"],
-            "f2": second,
             "slew_up": slew["up"],
             "slew_down": slew["down"],
             "offset": offset,
@@ -182,6 +269,9 @@ def block_runs(corner):
             "ron_ohm": pick("ron"),
             "loop_ugf_hz": loop["ugf"],
             "phase_margin_deg": 180 + loop["phase"],
+            "step_fit_rms": fit_rms,
+            "model_loop_ugf_hz": model_ugf,
+            "model_phase_margin_deg": model_margin,
         },
     }
 

@@ -57,35 +57,41 @@ endmodule
 module channel_buffer(inp, out, noise);
     inout inp, out;
     input noise;
-    electrical inp, out, noise, stage1, stage2;
+    electrical inp, out, noise, stage1, stage2, stage3;
 
     parameter real ugf = 20e6 from (0:inf);
     parameter real gain = 1e4 from (1:inf);
+    parameter real f_zero = 20e6 from (0:inf);
     parameter real f2 = 60e6 from (0:inf);
+    parameter real f3 = 1e9 from (0:inf);
     parameter real slew_up = 10e6 from (0:inf);
     parameter real slew_down = 10e6 from (0:inf);
     parameter real offset = 0;
-    parameter real r_out = 100 from (0:inf);
+    parameter real r_out = 1e3 from (0:inf);
     parameter real c_input = 0.07e-12 from [0:inf);
     parameter real c_gate = 0.6e-12 from [0:inf);
     parameter real c_stage = 1e-12 from (0:inf);
 
-    real error, limit, current, v_lin, gm, tail, spread;
+    real error, scale, limit, current, v_lin, gm, tail, spread;
 
     analog begin
         // first stage: a transconductor that saturates at the slewing current
         error = V(inp) + V(noise) + offset - V(out);
-        limit = c_stage * (0.5 * (slew_up + slew_down) + 0.5 * (slew_up - slew_down) * tanh(error / 0.01));
+        scale = c_stage * 0.5 * (slew_up + slew_down);
+        limit = scale + 0.5 * c_stage * (slew_up - slew_down) * tanh(error / 0.01);
         gm = 2 * `M_PI * ugf * c_stage;
-        v_lin = c_stage * 0.5 * (slew_up + slew_down) / gm;
+        v_lin = scale / gm;
         current = limit * tanh(error / v_lin);
         I(stage1) <+ -current + V(stage1) * gm / gain + ddt(c_stage * V(stage1));
 
-        // second pole and output stage
-        I(stage2) <+ V(stage2) - V(stage1) + ddt(V(stage2) / (2 * `M_PI * f2));
-        I(out) <+ (V(out) - V(stage2)) / r_out;
+        // the compensation path's zero, then the second and third poles
+        I(stage2) <+ V(stage2) - V(stage1) + ddt(V(stage2) / (2 * `M_PI * f2) - V(stage1) / (2 * `M_PI * f_zero));
+        I(stage3) <+ V(stage3) - V(stage2) + ddt(V(stage3) / (2 * `M_PI * f3));
 
-        // the pair's gate to its tail, which follows the lower of the two inputs
+        // output stage into the load
+        I(out) <+ (V(out) - V(stage3)) / r_out;
+
+        // the pair's gate charge sits on its tail, which follows the lower of the two inputs
         spread = 0.5 * v_lin;
         tail = V(inp) - spread * ln(0.5 * (1 + exp((V(inp) - V(out)) / spread)));
         I(inp) <+ ddt(c_input * V(inp) + c_gate * (V(inp) - tail));

@@ -37,6 +37,13 @@ xmux mux mux mux mux mux mux mux mux mux muxo 0 0 0 0 0 0 0 0 0 vdd 0 bruinputmu
 vmux mux 0 0.5
 vmuxo muxo 0 dc 0.5 ac 1
 
+* channel switch control, on and off, both sides held at mid-range
+xgateon mid mid gateon vdd 0 bruinputmux_tgate
+vgateon gateon 0 dc {vdd} ac 1
+xgateoff mid mid gateoff vdd 0 bruinputmux_tgate
+vgateoff gateoff 0 dc 0 ac 1
+vmid mid 0 0.5
+
 .control
 let levels = vector(3) * 0.25 + 0.25
 let index = 0
@@ -64,5 +71,11 @@ while index < 3
   setplot const
   let index = index + 1
 end
+
+* the channel's own capacitance is what the control sees on and not off
+ac lin 1 1meg 1meg
+let con = abs(imag(i(vgateon))) / (2 * pi * 1meg)
+let coff = abs(imag(i(vgateoff))) / (2 * pi * 1meg)
+echo block gate on $&con off $&coff
 .endc
 .end
