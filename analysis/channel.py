@@ -284,6 +284,14 @@ def noise_figure(corner):
     return read_noise(text) * 1e-6
 
 
+def parameters(corner):
+    """Block runs and the .noise run at the corner, written to params.json in the run folder."""
+    params = block_runs(corner)
+    params["noise"] = noise_figure(corner)
+    write_params(os.path.join(corner.folder, "params.json"), params)
+    return params
+
+
 def write_params(path, params):
     with open(path, "w") as handle:
         json.dump(params, handle, indent=2, sort_keys=True)

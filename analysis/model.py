@@ -39,14 +39,6 @@ def parameter_figures(params):
     figure("noise_estimate_uv", params["noise"] * 1e6)
 
 
-def parameters(corner):
-    """Block runs and the .noise run at the corner, written to params.json in the run folder."""
-    params = channel.block_runs(corner)
-    params["noise"] = channel.noise_figure(corner)
-    channel.write_params(os.path.join(corner.folder, "params.json"), params)
-    return params
-
-
 def settling(path, columns):
     """Settling times of the change up and the change down, from a record with out, sw0 and sw1."""
     time, values = read_wrdata(path, columns)
@@ -66,7 +58,7 @@ def errors(model, transistors):
 
 def main():
     corner = channel.Corner()
-    params = parameters(corner)
+    params = channel.parameters(corner)
     parameter_figures(params)
 
     channel.run(channel.transistor_deck(os.path.join(channel.ROOT, "benches", "settle.sp"), corner),
