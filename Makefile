@@ -11,7 +11,8 @@ PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 # the measurement scripts that signoff runs take python3 from the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl layout model venv test pulse clean sequencer-timing crossings mismatch plots
+.PHONY: all netlists rtl layout model venv test pulse clean sequencer-timing crossings mismatch plots \
+	model-params model-linearity model-pulse
 
 all: netlists rtl layout model
 
@@ -76,6 +77,22 @@ crossings: all venv
 mismatch: all venv
 	signoff sim signoff/bruinputmux.toml offset --corner tt,ff_hot --samples 100 -j $(SWEEP_JOBS) --out build/mismatch/offset
 	signoff sim sweeps/mismatch.toml chanoffset pulse --corner tt --samples 10 -j $(SWEEP_JOBS) --out build/mismatch/channel
+
+# channel model records outside ci, from the model bench's parameters at three corners
+MODEL_CORNERS := tt,ss_cold,ff_hot
+MODEL_RUN := build/model/spec/model
+
+model-params: all venv
+	signoff sim signoff/bruinputmux.toml model --corner $(MODEL_CORNERS) -j 2 --out build/model
+
+$(MODEL_RUN)/tt/params.json:
+	$(MAKE) model-params
+
+model-linearity: all venv $(MODEL_RUN)/tt/params.json
+	python3 -m analysis.linearity $(MODEL_RUN)
+
+model-pulse: all venv $(MODEL_RUN)/tt/params.json
+	python3 -m analysis.record $(MODEL_RUN)
 
 clean:
 	rm -rf build

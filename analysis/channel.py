@@ -378,6 +378,7 @@ def model_netlist(params, count):
     pad = params["pad"]
     lines = [
         ".control",
+        "set num_threads=1",
         f"pre_osdi {OSDI}",
         ".endc",
         card("pad", "channel_pad", pad),
