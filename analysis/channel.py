@@ -62,6 +62,7 @@ def transistor_deck(path, corner):
 
 def run(deck, name, folder):
     """Run one ngspice deck in folder and return what it printed."""
+    folder = os.path.abspath(folder)
     deck_path = os.path.join(folder, f"{name}.sp")
     log_path = os.path.join(folder, f"{name}.log")
     with open(deck_path, "w") as handle:
@@ -315,8 +316,12 @@ def read_params(path):
 
 
 def pwl(points):
-    """A pwl source over (time, value) corners, a few corners a line."""
-    pieces = [f"{time:.6e} {value:.9g}" for time, value in points]
+    """A pwl source over (time, value) corners, a few corners a line.
+
+    Times are written in whole femtoseconds, so that edges of different sources that fall
+    together give ngspice one breakpoint and not two a rounding error apart.
+    """
+    pieces = [f"{round(time * 1e15)}e-15 {value:.9g}" for time, value in points]
     lines = ["pwl("]
     for start in range(0, len(pieces), 8):
         lines.append("+ " + " ".join(pieces[start:start + 8]))

@@ -55,7 +55,7 @@ def record_deck(params, vdd, order, levels, edges, seed):
         channel.model_netlist(params, CHANNELS),
         *sources,
         schedule.sources(vdd, CHANNELS),
-        channel.noise_source(params["noise"], end, seed),
+        channel.noise_source(params["noise"], end, seed, channel.CLOCK / 4),
         ".options method=gear",
         ".control",
         "save out",
