@@ -400,3 +400,246 @@ Mismatch
         - not run
 
    The same run on the schematic buffer, before it was drawn, gave an offset mean of -0.230 and -0.896 mV and a sigma of 1.002 and 0.998 mV (3.24 and 3.89 mV at tt and ff_hot), a hold spread of 0.021 to 0.044 LSB, and one pulse sample of ten at 1 LSB. On the extracted buffer the sigma is about 22% larger, just over its budget of 1.2 mV while the row holds, and the hold spread about twice as large; neither cause was split up by a run. The two pulse samples at 1 LSB sit on the limit with held values that spread by 0.10 LSB at most, so a held value close to a code edge split the codes, not settling.
+
+Channel model
+-------------
+
+``model/channel.va`` describes the channel in three modules, which OpenVAF compiles into ``build/channel.osdi`` (``make model``, part of ``make all``). The model decks join them with plain sources: one pad and switch for each input, the precharge switch fed from 0.5 V through 1 kOhm with 10 pF at ``vpre`` as in the benches, the mux's own capacitance on ``muxo``, the buffer and a 2 pF load on ``out``. The controls are voltage sources with 200 ps edges at the sequencer's times (old switch open at n, ``pre`` from n + 0.5 to n + 1.5 cycles, new switch closed at n + 2).
+
+``channel_pad``
+   The 10 kOhm source into the pin capacitance, the series resistor, and the capacitance on the switch side. Both capacitances are linear in voltage about 0.5 V.
+
+``channel_switch``
+   A conductance ``k`` times the overdrive ``V(ctrl) - V(channel) - vt``, made smooth by a softplus of 30 mV, so that the switch opens and closes with its control voltage. As it closes, the channel's charge (``c_channel`` times the overdrive) is taken from both sides, half each. The precharge switch uses the same module without channel charge, because its dummy device takes that charge back.
+
+``channel_buffer``
+   A first stage whose current saturates (tanh) at the slewing currents, into an integrator whose unity-gain frequency is ``ugf`` and whose DC gain is ``gain``. A zero (``f_zero``, the compensation path) and two poles (``f2``, ``f3``) follow, then ``r_out`` into the load. The input carries ``c_input`` to ground and the pair's gate capacitance ``c_gate`` to its tail, which follows the lower of ``muxo`` and ``out`` (so the gate is bootstrapped once the output has followed). The offset and the noise input add to the first stage's input.
+
+Parameters
+~~~~~~~~~~
+
+The command bench ``model`` takes every parameter from block runs at its corner, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the buffer and the bias cell are their extracted layouts and the pad, switch and precharge cells are schematics. ``model/switch.sp`` measures the switches' resistance at 0.25, 0.5 and 0.75 V, the pad's resistor, the pin, switch-side and mux capacitances at 1 MHz at the same levels, and the switch's control capacitance on and off. ``model/buffer.sp`` measures the loop gain (as the stability bench), the follower's input capacitance at 100 kHz, the input capacitance with ``inn`` held at 3 MHz, the open-loop output resistance at the loop's crossing, and the offset, each from an operating point whose bias current is checked. ``model/step.sp`` gives a 20 mV step and 0.5 V steps of the follower with its sampling load.
+
+The follower's ``ugf``, ``f_zero``, ``f2`` and ``f3`` are fitted by least squares to its 20 mV step response (first 400 ns), with ``gain`` and ``r_out`` as measured. Fitting the loop's crossing and phase margin alone gave a follower without the slow part of the step response (below), so the fit takes the step, and the model's own loop crossing differs from the transistors' (table). ``c_gate`` is twice the input capacitance added when ``inn`` is held, ``c_channel`` is the switch's control capacitance on less off, and ``k`` and ``vt`` are a straight-line fit of the switch's conductance over the three levels. The bench writes them all to ``params.json`` in its run folder.
+
+The figures below come from ``signoff sim signoff/bruinputmux.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/model`` (buffer and bias extracted, the other cells schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pad series resistor, Ohm
+     - 497.6
+     - 550.4
+     - 438.8
+   * - pin capacitance at 0.5 V, pF
+     - 0.515
+     - 0.548
+     - 0.470
+   * - switch-side capacitance at 0.5 V, pF
+     - 0.098
+     - 0.102
+     - 0.092
+   * - mux capacitance on ``muxo``, pF
+     - 0.157
+     - 0.160
+     - 0.153
+   * - switch resistance at 0.25 / 0.5 / 0.75 V, Ohm
+     - 130 / 166 / 260
+     - 123 / 180 / 517
+     - 135 / 160 / 211
+   * - switch channel capacitance, fF
+     - 17.9
+     - 17.3
+     - 18.5
+   * - loop crossing, MHz / phase margin, degrees (transistors)
+     - 19.96 / 71.4
+     - 17.37 / 76.5
+     - 22.66 / 65.5
+   * - first stage ``ugf``, MHz
+     - 16.52
+     - 13.24
+     - 21.05
+   * - ``f_zero`` / ``f2`` / ``f3``, MHz
+     - 16.8 / 38.3 / 159
+     - 13.3 / 28.7 / 163
+     - 21.9 / 52.1 / 153
+   * - step fit, rms of the step, %
+     - 0.22
+     - 0.22
+     - 0.22
+   * - loop crossing, MHz / phase margin, degrees (model)
+     - 23.07 / 90.6
+     - 18.51 / 92.5
+     - 28.77 / 87.5
+   * - slew rate up / down, V/us
+     - 11.08 / 11.90
+     - 7.54 / 7.74
+     - 15.96 / 18.72
+   * - open-loop gain, dB
+     - 88.1
+     - 89.7
+     - 85.7
+   * - offset, mV
+     - -0.47
+     - 0.23
+     - -1.17
+   * - output resistance, Ohm
+     - 859
+     - 951
+     - 775
+   * - input capacitance following / gate, pF
+     - 0.069 / 0.657
+     - 0.067 / 0.595
+     - 0.072 / 0.728
+   * - noise, uV rms (an estimate from .noise)
+     - 136.7
+     - 109.6
+     - 163.3
+
+Settling against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench runs the deck of the ``settle`` bench (channel 0 at 0.25 V to channel 1 at 0.75 V and back, the sequencer in d_cosim) and the model's own change at the same times, without noise, and measures both with ``analysis.settle``: the time from the connecting edge until ``out`` stays within 0.24 mV of its value 2 us later. ``settling_error_pct`` is the worse way of 100 \|model - transistors\| / transistors, under the locked row ``model_settling`` (10% or less). ``model_settling_ns`` is the model's worse way, under the project's row ``model_settling_time`` (250 ns or less).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - transistors up / down, ns
+     - 90.7 / 72.5
+     - 92.2 / 104.4
+     - 80.6 / 84.8
+   * - model up / down, ns
+     - 85.7 / 75.1
+     - 94.4 / 110.5
+     - 82.0 / 77.0
+   * - ``settling_error_pct``
+     - 5.5
+     - 5.8
+     - 9.2
+   * - ``model_settling_ns``
+     - 85.7
+     - 110.5
+     - 82.0
+
+Both rows are met at the three corners, ``model_settling`` with little margin at ff_hot. The settling time is read where a tail of a few tenths of a millivolt leaves the 0.24 mV band, so a small change of that tail moves it by several nanoseconds. A change to the buffer or the input network should be followed by this bench at the three corners.
+
+Noise
+~~~~~
+
+ngspice's devices are silent in transient, so the model's noise is an estimate from .noise. Each bench that uses it runs the ``noise`` deck at its corner and takes ``noise_uv`` (output noise on the 2 pF sampling capacitor, all sources, to 1 GHz). The model adds it at the buffer's input as a seeded Gaussian level that changes every 250 ns (a PWL written by Python, seed ``SIGNOFF_SEED`` or 1), so each conversion 1 us apart sees an independent value and the output follows each level well before it is sampled.
+
+The ``noise`` bench also prints ``spread_probability``, the chance per change that three conversions spread over 2 LSB or more, for independent Gaussian noise of ``noise_uv`` on each conversion and a code phase uniform over one LSB (``analysis/noise.py``). From ``signoff sim signoff/bruinputmux.toml noise --corner tt,ss_cold,ff_hot --out build/noise`` (buffer and bias extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``noise_uv`` (estimate from .noise)
+     - ``spread_probability``
+     - one change in
+   * - tt
+     - 136.7
+     - 4.05e-3
+     - 247
+   * - ss_cold
+     - 109.6
+     - 4.07e-4
+     - 2459
+   * - ff_hot
+     - 163.3
+     - 1.56e-2
+     - 64
+
+The same computation gives 1.19e-4 at 100 uV. The design review's estimates at 165 and 137 uV (1 in 80 and 1 in 350) are 1.25 to 1.4 times lower than these; the computation is checked against a Monte Carlo count in ``tests/test_noise.py`` and against the model's pulse record below.
+
+Spectrum
+~~~~~~~~
+
+The command bench ``fft`` sets the model's parameters by the same block runs and runs the model with a sine of 409 cycles in 4096 samples (99.85 kHz), 0.5 V with an amplitude of 0.25 V less 3 LSB, and its noise. ``out`` is sampled every 16 cycles of 16 MHz, as the ADC converts, from 2 us on, and ``analysis/fft.py`` quantises each sample to 10 bits (0.5/1024 V steps from 0.25 V, codes 0 to 1023) and takes an unwindowed FFT. It refuses a record that is not 4096 samples long, a cycle count that is not prime, and a record whose largest bin is not the named one. From ``signoff sim signoff/bruinputmux.toml fft --corner tt,ss_cold,ff_hot -j 2 --out build/fft`` (model, parameters from the extracted buffer):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``sinad_db`` (stretch row ``model_sinad``, 59 dB min)
+     - 59.02
+     - 59.91
+     - 58.19
+   * - ``sfdr_db``
+     - 84.3
+     - 84.1
+     - 82.7
+   * - ``enob``
+     - 9.51
+     - 9.66
+     - 9.37
+   * - sampled noise, uV rms
+     - 138.0
+     - 110.6
+     - 164.8
+
+The stretch row is missed at ff_hot. The estimated noise there (163 uV) is above the quantiser's own 141 uV, and the two together allow about 58.2 dB. The row gates nothing. Without noise the same record at tt gives 61.87 dB after the quantiser and 86.2 dB before it, where the largest spur is the second harmonic.
+
+Records outside CI
+~~~~~~~~~~~~~~~~~~
+
+``make model-linearity`` and ``make model-pulse`` take the parameters from ``build/model`` (``make model-params`` runs the command above). Both were run once after that run.
+
+``make model-linearity`` sweeps channel 0 of the model in DC over the input range and reads the input level of each code transition of the ideal quantiser. The largest DNL and endpoint INL of the codes are 2.4e-6 and 2.7e-6 LSB at tt, 1.8e-6 and 2.2e-6 LSB at ss_cold and 3.1e-6 and 4.5e-6 LSB at ff_hot. The model's DC path is linear by construction (no leakage and no gain that depends on the level), so this shows no more than that; the linearity of the circuit is the ``inl`` bench's.
+
+``make model-pulse`` runs 2,000 full-range changes of the model in random order over eight channels (seed 2027), 40 cycles apart, with its noise (seed 2027). Even channels sit 3 to 4 LSB above the bottom of the range and odd ones 3 to 4 LSB below the top, each at a new random point within a code whenever it connects. ``out`` is taken at 6, 22 and 38 cycles after each change, as the pulse bench converts, without the sampler's own charge sharing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - changes with codes spread over 2 LSB or more
+     - 9 (0.45%)
+     - 0
+     - 34 (1.70%)
+   * - ``spread_probability`` at the same noise
+     - 0.41%
+     - 0.04%
+     - 1.56%
+   * - largest spread, LSB
+     - 2
+     - 1
+     - 2
+
+The counts agree with the probability within their statistics (about 8, 0.8 and 31 changes expected). With this noise the model spreads its codes over 2 LSB in about 1 change in 220 at tt and 1 in 60 at ff_hot, as finding 13 of the design review foresaw, while the noiseless transistor pulse bench keeps every change within 1 LSB.
+
+Planted compensation fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/compensation.patch`` draws the compensation capacitor with 16 units in place of 4, in the schematic (``CC5`` to ``CC16``) and in ``layout/buffer.tcl`` alike. In a scratch copy with the patch, ``signoff extract signoff/buffer.toml bruinputmux_buffer`` matched, and with the schematic patched but the layout left at 4 units it failed on ``XCC1``. ``signoff sim signoff/bruinputmux.toml model --corner tt`` in that copy (extracted faulted buffer) gave a first-stage ``ugf`` of 4.23 MHz against 16.52 MHz, slew rates of 2.84 and 2.83 V/us, transistor settling of 461.0 and 457.9 ns, and model settling of 475.3 and 479.4 ns. ``model_settling_time`` fails (479.4 ns against 250 ns) and the model still agrees with the transistors within 4.7%.
+
+Model failures met
+~~~~~~~~~~~~~~~~~~
+
+Model settled too early on the way down
+   The first model's follower had a dominant and a second pole fitted to the loop's crossing and phase margin. It settled within 4% at tt but missed the transistors by 17% at ss_cold and 15% at ff_hot on the way down. The transistor follower's response to a 20 mV step has a slow part of about 45% of the step with a time constant near 19 ns at ss_cold, which two poles cannot give. The follower now has a zero and a third pole and is fitted to that step response.
+
+Model transient stalled
+   With the zero written as the first stage's current in a resistive term, the trapezoidal method took steps of about 10 ps and a change did not finish in 10 minutes. The zero is now the derivative of the first stage's node inside the second stage's charge term, which gives the same response in normal steps.
+
+Charge at connect shared differently
+   Without the switch's channel charge, ``muxo`` jumped 104 mV on the way up and 143 mV on the way down at ff_hot at connect, against 141 and 80 mV on the transistors. The channel charge taken from both sides as the switch closes (17 to 19 fF of control capacitance) now raises ``muxo`` at every connect, which enlarges the jump up and shrinks the jump down. A tail that follows ``muxo`` a few nanoseconds late, sized from the charge drawn by 0.25 V steps at the buffer's input, was tried as well and moved the errors to 13 to 27%, so it was left out.
+
+Pulse record stopped at 1.99 ms
+   ``make model-pulse`` stopped with "timestep too small" at a switch edge that fell on a step of the noise source. The two PWL breakpoints differed by a rounding error. Times are now written in whole femtoseconds, and the noise steps sit a quarter cycle off the clock edges.
+
+Not run: the model with mismatch, the model at the crossing corners, and the model's pulse record against a transistor pulse run with the sampler's charge sharing.

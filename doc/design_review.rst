@@ -113,8 +113,8 @@ The first circuit was reviewed by reading its netlists and benches and by simula
    * - 17
      - The pulse test is noiseless, and three conversions 1 us apart are almost independent. At 165 uV about 1 change in 80 spreads its codes over 2 LSB at ff_hot.
      - serious
-     - The noise bench prints that probability. The noise row stays pending after three recorded attempts, and the channel model is to carry the noise as a seeded source.
-     - ``noise`` with the project's row (100 uV), pending.
+     - The noise bench prints that probability. The noise row stays pending after three recorded attempts, and the channel model carries the noise as a seeded source sized from .noise.
+     - ``noise`` with the project's row (100 uV), pending, and its ``spread_probability``; ``make model-pulse`` counts the spread over 2,000 changes of the model.
    * - 18
      - The bench's sampling switch injects charge that steps ``hold`` by -13 mV at 0.25 V and -7 mV at 0.75 V. Codes of -28 and 1008 would clip in a real ADC and hide a downward settling error.
      - minor

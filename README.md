@@ -45,7 +45,7 @@ Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone (`sig
 
 Corners: tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C with high passives; ff_hot is 1.98 V, 85 C with low passives. Figures left empty were not simulated at that corner, because the row is defined at fewer corners. `signoff/buffer.toml` and `signoff/bias.toml` end SIGNOFF PASS: DRC clean and LVS matched for both cells, and the planted fault `tests/faults/centroid.patch` (one finger of the input pair wired across the centroid) fails LVS of the buffer. The main configuration ends SIGNOFF OPEN, with the planted fault `tests/faults/startup_gate.patch` caught by `startup_current`, and only the items of `signoff/pending` open.
 
-Other figures of the same run: buffer unity-gain frequency 20.0, 17.4 and 22.7 MHz and open-loop gain 88.1, 89.7 and 85.7 dB (tt, ss_cold, ff_hot); input pair 197 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; offset mean -0.56 mV and sigma 1.07 mV at tt over 30 samples; active current 253.5 uA at ff_hot; pin capacitance 0.56 to 0.65 pF; bias current as the supply passes 1.62 V 8.72 to 12.60 uA over the three corners and the ramp and brown-out cases. The model, the sequencer's self-checking bench, its reset test and its flow are not built yet.
+Other figures of the same run: buffer unity-gain frequency 20.0, 17.4 and 22.7 MHz and open-loop gain 88.1, 89.7 and 85.7 dB (tt, ss_cold, ff_hot); input pair 197 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; offset mean -0.56 mV and sigma 1.07 mV at tt over 30 samples; active current 253.5 uA at ff_hot; pin capacitance 0.56 to 0.65 pF; bias current as the supply passes 1.62 V 8.72 to 12.60 uA over the three corners and the ramp and brown-out cases. The channel model and its `model` and `fft` benches were added after that run, so their figures are not in this table; `doc/design_notes.rst` records them from `signoff sim` at the three corners. The sequencer's self-checking bench, its reset test and its flow are not built yet.
 
 Timing
 ------
@@ -111,7 +111,8 @@ Files
 | `layout/` | Magic Tcl scripts of the drawn cells, and their shared drawing primitives (paint, vias, taps, device placement, buses) in `layout/common/draw.tcl` |
 | `rtl/` | sequencer, clock gate and the d_cosim wrapper |
 | `benches/` | ngspice decks, one per row of the specification |
-| `analysis/` | measurements run after the decks (quantiser, code spread, settling, INL, offsets, start-up) |
+| `model/` | the Verilog-A channel model (`channel.va`, compiled by OpenVAF into `build/channel.osdi`) and the block decks from which the `model` and `fft` benches set its parameters |
+| `analysis/` | measurements run after the decks (quantiser, code spread, settling, INL, offsets, start-up, FFT, noise spread probability) and the model's command benches |
 | `tests/` | tests of the measurements and of the sequencer's timing; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configurations of the crossing and mismatch sweeps, kept out of CI |
@@ -136,6 +137,9 @@ Sweeps too long for CI are make targets, and their results, misses too, are in `
 ```
 make crossings SWEEP_JOBS=4   # each block's shortest bench at the crossings of supply, temperature, process and passives
 make mismatch SWEEP_JOBS=4    # 100 offset samples at tt and ff_hot, 10 samples of chanoffset and pulse at tt
+make model-params             # the model bench at tt, ss_cold and ff_hot into build/model
+make model-linearity          # DNL and INL of the model's codes over the input range
+make model-pulse              # 2,000 changes of the model with its noise, share of codes spread over 2 LSB
 ```
 
 The last crossing run, with the buffer and bias extracted, met every row at ss and ff at 1.62 V and 85 C, ss at -40 C with low passives, ff at 1.98 V and 85 C with high passives, and sf and fs at both temperature ends. Its first pass missed the phase margin at ss, -40 C, low passives (59.8 degrees), which a larger nulling resistor mended (64.0 degrees). The closest figures are the precharge error at ff, 1.98 V, 85 C, high passives (9.76 mV against 10 mV) and the switch's on-resistance ratio at fs, -40 C (1.75 against 2). Over 100 mismatch samples the offset is 4.14 mV at tt and 4.82 mV at ff_hot (\|mean\| + 3 sigma, 6 mV max); two of ten pulse-test samples at tt spread their codes by 1 LSB, on the limit. The tables are in `doc/design_notes.rst`.
@@ -143,4 +147,4 @@ The last crossing run, with the buffer and bias extracted, met every row at ss a
 Open items
 ----------
 
-`signoff/pending` lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the Verilog-A channel model with its command bench and FFT bench, the sequencer's self-checking bench, reset test and synthesis flow, the datasheet and two planted faults (the compensation capacitor four times larger, and the precharge overlapping the new switch). The noise row, the project's own, stays missed after three recorded attempts (`doc/design_notes.rst`). Until the sequencer is synthesised, `powerdown_ua` counts the analog macro alone, because the RTL in d_cosim draws no current. The channel, pad and precharge cells and the macro's top level are not drawn yet, so they are simulated as schematics.
+`signoff/pending` lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the sequencer's self-checking bench, reset test and synthesis flow, the datasheet and the planted fault of the precharge overlapping the new switch. The noise row, the project's own, stays missed after three recorded attempts (`doc/design_notes.rst`). Until the sequencer is synthesised, `powerdown_ua` counts the analog macro alone, because the RTL in d_cosim draws no current. The channel, pad and precharge cells and the macro's top level are not drawn yet, so they are simulated as schematics.
