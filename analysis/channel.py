@@ -7,6 +7,7 @@ import subprocess
 import numpy as np
 
 from analysis.measure import MeasureError, read_wrdata, value_at
+from analysis.noise import read_noise
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = os.path.join(ROOT, "build", "channel.osdi")
@@ -74,7 +75,8 @@ def run(deck, name, folder):
     if status != 0:
         raise MeasureError(f"{name}: ngspice exit status {status}, see {log_path}")
     for line in text.splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE) or "simulation interrupted" in line.lower():
+        lowered = line.lower()
+        if re.match(r"\s*error\b", lowered) or "simulation interrupted" in lowered or "simulation(s) aborted" in lowered:
             raise MeasureError(f"{name}: {line.strip()}")
     return text
 
@@ -222,9 +224,12 @@ def block_runs(corner):
     rows = block_lines(switch_text, "level")
     gate = block_lines(switch_text, "gate")[0]
     levels = [row["level"] for row in rows]
-    pick = lambda name: [row[name] for row in rows]
+
+    def pick(name):
+        return [row[name] for row in rows]
+
     c_pin, c_pin_slope = fit_capacitance(levels, pick("cpin"))
-    channel, channel_slope = fit_capacitance(levels, pick("cchannel"))
+    total, total_slope = fit_capacitance(levels, pick("cchannel"))
     c_mux, _ = fit_capacitance(levels, pick("cmux"))
 
     buffer_text = run(transistor_deck(os.path.join(ROOT, "model", "buffer.sp"), corner), "blocks_buffer", corner.folder)
@@ -250,8 +255,8 @@ def block_runs(corner):
             "r_series": float(np.mean(pick("rpad"))),
             "c_pin": c_pin,
             "c_pin_slope": c_pin_slope,
-            "c_core": channel - c_pin,
-            "c_core_slope": channel_slope - c_pin_slope,
+            "c_core": total - c_pin,
+            "c_core_slope": total_slope - c_pin_slope,
         },
         "switch": {**fit_switch(levels, pick("ron"), corner.vdd), "c_channel": gate["on"] - gate["off"]},
         "precharge": fit_switch(levels, pick("rpre"), corner.vdd),
@@ -279,8 +284,6 @@ def block_runs(corner):
 
 def noise_figure(corner):
     """Output noise on the sampling capacitor from the noise bench's .noise run, in volts rms."""
-    from analysis.noise import read_noise
-
     text = run(transistor_deck(os.path.join(ROOT, "benches", "noise.sp"), corner), "noise", corner.folder)
     return read_noise(text) * 1e-6
 
