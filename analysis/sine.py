@@ -50,6 +50,14 @@ def record(path):
     return np.interp(wanted, time, columns["v(out)"])
 
 
+def fit_sine(samples):
+    """Least-squares sine at the record's own frequency, with offset."""
+    phase = 2 * np.pi * CYCLES * np.arange(len(samples)) / len(samples)
+    basis = np.column_stack([np.ones_like(phase), np.sin(phase), np.cos(phase)])
+    weights, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return basis @ weights
+
+
 def main():
     corner = channel.Corner()
     params = channel.parameters(corner)
@@ -60,14 +68,6 @@ def main():
     np.savetxt(os.path.join(corner.folder, "record.txt"), samples, fmt="%.9e")
     figure("sampled_noise_uv", np.std(samples - fit_sine(samples)) * 1e6)
     fft.report(samples, CYCLES)
-
-
-def fit_sine(samples):
-    """Least-squares sine at the record's own frequency, with offset."""
-    phase = 2 * np.pi * CYCLES * np.arange(len(samples)) / len(samples)
-    basis = np.column_stack([np.ones_like(phase), np.sin(phase), np.cos(phase)])
-    weights, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return basis @ weights
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// input pad: source resistance into the pin, series resistor to the switch side
+// source and input pad
 module channel_pad(src, core);
     inout src, core;
     electrical src, core, pin;
@@ -9,7 +9,7 @@ module channel_pad(src, core);
     parameter real r_source = 10e3 from (0:inf);
     parameter real r_series = 500 from (0:inf);
     parameter real c_pin = 0.5e-12 from [0:inf);
-    parameter real c_pin_slope = 0 ;
+    parameter real c_pin_slope = 0;
     parameter real c_core = 0.1e-12 from [0:inf);
     parameter real c_core_slope = 0;
     parameter real v_mid = 0.5;
@@ -18,13 +18,13 @@ module channel_pad(src, core);
         I(src, pin) <+ V(src, pin) / r_source;
         I(pin, core) <+ V(pin, core) / r_series;
 
-        // junction capacitance linear in voltage about mid-range
+        // junction capacitance, linear in voltage about mid-range
         I(pin) <+ ddt(c_pin * V(pin) + 0.5 * c_pin_slope * (V(pin) - v_mid) * (V(pin) - v_mid));
         I(core) <+ ddt(c_core * V(core) + 0.5 * c_core_slope * (V(core) - v_mid) * (V(core) - v_mid));
     end
 endmodule
 
-// pass switch: conductance smooth in its control voltage, threshold rising with the signal
+// pass switch
 module channel_switch(a, b, ctrl);
     inout a, b;
     input ctrl;
@@ -32,8 +32,6 @@ module channel_switch(a, b, ctrl);
 
     parameter real k = 10e-3 from (0:inf);
     parameter real vt = 0.5;
-    parameter real body = 0;
-    parameter real v_ref = 0.25;
     parameter real slope = 0.03 from (0:inf);
     parameter real c_channel = 0 from [0:inf);
     parameter real g_off = 1e-12 from [0:inf);
@@ -41,8 +39,9 @@ module channel_switch(a, b, ctrl);
     real v_channel, overdrive, drive;
 
     analog begin
+        // overdrive made smooth, so the switch opens and closes with its control voltage
         v_channel = 0.5 * (V(a) + V(b));
-        overdrive = V(ctrl) - v_channel - vt - body * (v_channel - v_ref);
+        overdrive = V(ctrl) - v_channel - vt;
         drive = slope * ln(1 + exp(overdrive / slope));
         I(a, b) <+ (k * drive + g_off) * V(a, b);
 
@@ -53,7 +52,7 @@ module channel_switch(a, b, ctrl);
     end
 endmodule
 
-// unity-gain follower into its load
+// unity-gain follower
 module channel_buffer(inp, out, noise);
     inout inp, out;
     input noise;
@@ -75,7 +74,8 @@ module channel_buffer(inp, out, noise);
     real error, scale, limit, current, v_lin, gm, tail, spread;
 
     analog begin
-        // first stage: a transconductor that saturates at the slewing current
+        // first stage, saturating at the slewing current
+        // the current moves between its rising and falling limits over 10 mV of error
         error = V(inp) + V(noise) + offset - V(out);
         scale = c_stage * 0.5 * (slew_up + slew_down);
         limit = scale + 0.5 * c_stage * (slew_up - slew_down) * tanh(error / 0.01);
@@ -84,11 +84,11 @@ module channel_buffer(inp, out, noise);
         current = limit * tanh(error / v_lin);
         I(stage1) <+ -current + V(stage1) * gm / gain + ddt(c_stage * V(stage1));
 
-        // the compensation path's zero, then the second and third poles
+        // compensation zero, second and third poles
         I(stage2) <+ V(stage2) - V(stage1) + ddt(V(stage2) / (2 * `M_PI * f2) - V(stage1) / (2 * `M_PI * f_zero));
         I(stage3) <+ V(stage3) - V(stage2) + ddt(V(stage3) / (2 * `M_PI * f3));
 
-        // output stage into the load
+        // output stage
         I(out) <+ (V(out) - V(stage3)) / r_out;
 
         // the pair's gate charge sits on its tail, which follows the lower of the two inputs
