@@ -503,7 +503,7 @@ The figures below come from ``signoff sim signoff/bruinputmux.toml model --corne
 Settling against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench runs the deck of the ``settle`` bench (channel 0 at 0.25 V to channel 1 at 0.75 V and back, the sequencer in d_cosim) and the model's own change at the same times, without noise, and measures both with ``analysis.settle``: the time from the connecting edge until ``out`` stays within 0.24 mV of its value 2 us later. ``settling_error_pct`` is the worse way of 100 \|model - transistors\| / transistors, under the locked row ``model_settling`` (10% or less). ``model_settling_ns`` is the model's worse way, under the project's row ``model_settling_time`` (250 ns or less).
+The bench runs the deck of the ``settle`` bench (channel 0 at 0.25 V to channel 1 at 0.75 V and back, the sequencer in d_cosim) and the model's own change at the same times, without noise, and measures both with ``analysis.settle``, as the time from the connecting edge until ``out`` stays within 0.24 mV of its value 2 us later. ``settling_error_pct`` is the worse way of 100 \|model - transistors\| / transistors, under the locked row ``model_settling`` (10% or less). ``model_settling_ns`` is the model's worse way, under the project's row ``model_settling_time`` (250 ns or less).
 
 .. list-table::
    :header-rows: 1
@@ -558,7 +558,7 @@ The ``noise`` bench also prints ``spread_probability``, the chance per change th
      - 1.56e-2
      - 64
 
-The same computation gives 1.19e-4 at 100 uV. The design review's estimates at 165 and 137 uV (1 in 80 and 1 in 350) are 1.25 to 1.4 times lower than these; the computation is checked against a Monte Carlo count in ``tests/test_noise.py`` and against the model's pulse record below.
+The same computation gives 1.19e-4 at 100 uV. The design review's estimates at 165 and 137 uV (1 in 80 and 1 in 350) are 1.25 to 1.4 times lower than these. The computation is checked against a Monte Carlo count in ``tests/test_noise.py`` and against the model's pulse record below.
 
 Spectrum
 ~~~~~~~~
@@ -596,7 +596,7 @@ Records outside CI
 
 ``make model-linearity`` and ``make model-pulse`` take the parameters from ``build/model`` (``make model-params`` runs the command above). Both were run once after that run.
 
-``make model-linearity`` sweeps channel 0 of the model in DC over the input range and reads the input level of each code transition of the ideal quantiser. The largest DNL and endpoint INL of the codes are 2.4e-6 and 2.7e-6 LSB at tt, 1.8e-6 and 2.2e-6 LSB at ss_cold and 3.1e-6 and 4.5e-6 LSB at ff_hot. The model's DC path is linear by construction (no leakage and no gain that depends on the level), so this shows no more than that; the linearity of the circuit is the ``inl`` bench's.
+``make model-linearity`` sweeps channel 0 of the model in DC over the input range and reads the input level of each code transition of the ideal quantiser. The largest DNL and endpoint INL of the codes are 2.4e-6 and 2.7e-6 LSB at tt, 1.8e-6 and 2.2e-6 LSB at ss_cold and 3.1e-6 and 4.5e-6 LSB at ff_hot. The model's DC path is linear by construction (no leakage and no gain that depends on the level), so the sweep shows no more than that. The circuit's linearity is the ``inl`` bench's.
 
 ``make model-pulse`` runs 2,000 full-range changes of the model in random order over eight channels (seed 2027), 40 cycles apart, with its noise (seed 2027). Even channels sit 3 to 4 LSB above the bottom of the range and odd ones 3 to 4 LSB below the top, each at a new random point within a code whenever it connects. ``out`` is taken at 6, 22 and 38 cycles after each change, as the pulse bench converts, without the sampler's own charge sharing.
 
@@ -625,7 +625,37 @@ The counts agree with the probability within their statistics (about 8, 0.8 and 
 Planted compensation fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/faults/compensation.patch`` draws the compensation capacitor with 16 units in place of 4, in the schematic (``CC5`` to ``CC16``) and in ``layout/buffer.tcl`` alike. In a scratch copy with the patch, ``signoff extract signoff/buffer.toml bruinputmux_buffer`` matched, and with the schematic patched but the layout left at 4 units it failed on ``XCC1``. ``signoff sim signoff/bruinputmux.toml model --corner tt`` in that copy (extracted faulted buffer) gave a first-stage ``ugf`` of 4.23 MHz against 16.52 MHz, slew rates of 2.84 and 2.83 V/us, transistor settling of 461.0 and 457.9 ns, and model settling of 475.3 and 479.4 ns. ``model_settling_time`` fails (479.4 ns against 250 ns) and the model still agrees with the transistors within 4.7%.
+``tests/faults/compensation.patch`` draws the compensation capacitor with 16 units in place of 4, in the schematic (``CC5`` to ``CC16``) and in ``layout/buffer.tcl`` alike. In a scratch copy with the patch, ``signoff extract signoff/buffer.toml bruinputmux_buffer`` matched, and with the schematic patched but the layout left at 4 units it failed on ``XCC1``. The figures below come from ``signoff run signoff/bruinputmux.toml --only faults -j 2``, in which signoff ran the model bench on the patched copy (extracted faulted buffer).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, faulted buffer
+     - tt
+     - ss_cold
+     - ff_hot
+   * - first stage ``ugf``, MHz (unfaulted in parentheses)
+     - 4.23 (16.52)
+     - 3.38 (13.24)
+     - 5.41 (21.05)
+   * - slew rate up, V/us
+     - 2.84
+     - 1.97
+     - 3.99
+   * - transistors up / down, ns
+     - 461.0 / 457.9
+     - 599.0 / 599.0
+     - 344.8 / 345.6
+   * - model up / down, ns
+     - 475.3 / 479.4
+     - 620.5 / 622.6
+     - 358.0 / 358.1
+   * - ``settling_error_pct``
+     - 4.7
+     - 3.9
+     - 3.8
+
+``model_settling_time`` fails at every corner (358 to 623 ns against 250 ns), through the fitted unity-gain frequency, which falls 3.9 times. The model still agrees with the transistors within 4.7% on the faulted buffer.
 
 Model failures met
 ~~~~~~~~~~~~~~~~~~
