@@ -578,7 +578,7 @@ The command bench ``fft`` sets the model's parameters by the same block runs and
      - 58.19
    * - ``sfdr_db``
      - 84.3
-     - 84.1
+     - 83.9
      - 82.7
    * - ``enob``
      - 9.51
@@ -625,7 +625,7 @@ The counts agree with the probability within their statistics (about 8, 0.8 and 
 Planted compensation fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/faults/compensation.patch`` draws the compensation capacitor with 16 units in place of 4, in the schematic (``CC5`` to ``CC16``) and in ``layout/buffer.tcl`` alike. In a scratch copy with the patch, ``signoff extract signoff/buffer.toml bruinputmux_buffer`` matched, and with the schematic patched but the layout left at 4 units it failed on ``XCC1``. The figures below come from ``signoff run signoff/bruinputmux.toml --only faults -j 2``, in which signoff ran the model bench on the patched copy (extracted faulted buffer).
+``tests/faults/compensation.patch`` draws the compensation capacitor with 16 units in place of 4, in the schematic (``CC5`` to ``CC16``) and in ``layout/buffer.tcl`` alike. In a scratch copy with the patch, ``signoff extract signoff/buffer.toml bruinputmux_buffer`` matched, and with the schematic patched but the layout left at 4 units it failed on ``XCC1``. The figures below come from ``signoff run signoff/bruinputmux.toml --only faults -j 2``, which ran the model bench on the patched copy (extracted faulted buffer) and passed both faults of the configuration in 1262 s.
 
 .. list-table::
    :header-rows: 1
