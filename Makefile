@@ -11,9 +11,10 @@ PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 # the measurement scripts that signoff runs take python3 from the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing sequencer-bench crossings mismatch plots datasheet
+.PHONY: all netlists rtl layout model venv test pulse clean sequencer-timing sequencer-bench crossings mismatch plots \
+	datasheet model-params model-linearity model-pulse
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 netlists: $(NETLISTS)
 
@@ -40,6 +41,11 @@ doc/plots/%.png: build/layout/%.gds doc/plots/layout.py
 	$(PYTHON_EXE) doc/plots/layout.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 rtl: build/sequencer.vvp
+
+model: build/channel.osdi
+
+build/channel.osdi: model/channel.va | build
+	openvaf $< -o $@
 
 build/sequencer.vvp: $(RTL) | build
 	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL)
@@ -85,6 +91,22 @@ datasheet: all venv $(DOC_VENV)/ready
 	signoff sim signoff/bruinputmux.toml settle inl pulse wakeup --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/corners
 	signoff sim signoff/bruinputmux.toml settle --corner tt --at rsource=1,10k,20k -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/source
 	$(DOC_VENV)/bin/python doc/plots/datasheet.py $(DATASHEET_RUNS) doc/plots
+
+# channel model records outside ci, from the model bench's parameters at three corners
+MODEL_CORNERS := tt,ss_cold,ff_hot
+MODEL_RUN := build/model/spec/model
+
+model-params: all venv
+	signoff sim signoff/bruinputmux.toml model --corner $(MODEL_CORNERS) -j 2 --out build/model
+
+$(MODEL_RUN)/tt/params.json:
+	$(MAKE) model-params
+
+model-linearity: all venv $(MODEL_RUN)/tt/params.json
+	python3 -m analysis.linearity $(MODEL_RUN)
+
+model-pulse: all venv $(MODEL_RUN)/tt/params.json
+	python3 -m analysis.record $(MODEL_RUN)
 
 clean:
 	rm -rf build
