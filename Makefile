@@ -90,6 +90,7 @@ $(DOC_VENV)/ready: requirements.txt doc/requirements.txt | build
 datasheet: all venv $(DOC_VENV)/ready
 	signoff sim signoff/bruinputmux.toml settle inl pulse wakeup --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/corners
 	signoff sim signoff/bruinputmux.toml settle --corner tt --at rsource=1,10k,20k -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/source
+	signoff sim signoff/bruinputmux.toml fft --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/fft
 	$(DOC_VENV)/bin/python doc/plots/datasheet.py $(DATASHEET_RUNS) doc/plots
 
 # channel model records outside ci, from the model bench's parameters at three corners

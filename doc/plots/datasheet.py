@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", ".."))
 
-from analysis import inl, pulse, settle, wakeup
+from analysis import fft, inl, pulse, settle, sine, wakeup
 from analysis.measure import crossings, read_wrdata, value_at
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -169,6 +169,26 @@ def plot_timing(root, path):
     save(figure, path)
 
 
+def plot_spectrum(root, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        samples = fft.read_record(os.path.join(run_folder(root, "fft", corner), "record.txt"))
+        codes = fft.quantise(samples)
+        power = np.abs(np.fft.rfft(codes - np.mean(codes))) ** 2
+        power[1:-1] *= 2
+        relative = 10 * np.log10(np.maximum(power / power[sine.CYCLES], 1e-30))
+        result = fft.spectrum(codes, sine.CYCLES)
+        frequency = np.arange(len(power)) / fft.RECORD * 1e3
+        axes.plot(frequency[1:], relative[1:], color=COLORS[corner], linewidth=0.6,
+                  label=f"{corner}, SINAD {result['sinad_db']:.2f} dB")
+    axes.set_ylim(-130, 5)
+    axes.set_xlabel("frequency (kHz), 1 MS/s")
+    axes.set_ylabel("power (dBc)")
+    axes.legend(fontsize=8, loc="upper right")
+    axes.grid(True, linewidth=0.3)
+    save(figure, path)
+
+
 def main(root, output):
     os.makedirs(output, exist_ok=True)
     plot_settling(os.path.join(root, "corners"), os.path.join(output, "settling.png"))
@@ -177,6 +197,7 @@ def main(root, output):
     plot_inl(os.path.join(root, "corners"), os.path.join(output, "inl.png"))
     plot_pulse(os.path.join(root, "corners"), os.path.join(output, "pulse.png"))
     plot_wakeup(os.path.join(root, "corners"), os.path.join(output, "wakeup.png"))
+    plot_spectrum(os.path.join(root, "fft"), os.path.join(output, "spectrum.png"))
 
 
 if __name__ == "__main__":
