@@ -7,13 +7,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 VENV := build/venv
 PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
+FLOW_HOME ?= /opt/orfs/flow
+SYNTH_DIR := build/synth
+SYNTH_NETLIST := $(SYNTH_DIR)/results/sky130hd/sequencer/base/1_2_yosys.v
+STDCELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # the measurement scripts that signoff runs take python3 from the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl layout venv test pulse clean sequencer-timing crossings mismatch plots
+.PHONY: all netlists rtl layout synth flow venv test pulse clean sequencer-timing crossings mismatch plots
 
-all: netlists rtl layout
+all: netlists rtl layout synth
 
 netlists: $(NETLISTS)
 
@@ -43,6 +47,22 @@ rtl: build/sequencer.vvp
 
 build/sequencer.vvp: $(RTL) | build
 	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL)
+
+# synthesis alone, with the flow's own configuration; place and route run in the flow bench
+synth: build/bruinputmux_sequencer.spice
+
+$(SYNTH_NETLIST): rtl/clock_gate.sv rtl/sequencer.sv flow/config.mk flow/constraint.sdc | build
+	rm -rf $(SYNTH_DIR)
+	mkdir -p $(SYNTH_DIR)
+	cd $(SYNTH_DIR) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(SYNTH_DIR) synth > synth.log 2>&1 || { tail -n 30 synth.log; exit 1; }
+	test -s $@
+
+build/bruinputmux_sequencer.spice: $(SYNTH_NETLIST) flow/spice_netlist.py
+	python3 -m flow.spice_netlist $< $(STDCELL_SPICE) $@
+
+flow:
+	flow/run
 
 build:
 	mkdir -p build $(HOME)/.xschem
