@@ -1,6 +1,16 @@
 supply current, connected and in power-down with the clock stopped and running
 .include benches/harness.inc
-.include benches/sequencer.inc
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/bruinputmux_sequencer.spice
+
+* synthesised sequencer on its own supply, driving the macro directly
+vdd_logic vdd_logic 0 {vdd}
+xsequencer clk rst_n pd sel2 sel1 sel0 sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 pre en_bias en_buf ready
++ vdd_logic 0 bruinputmux_sequencer
+
+* at the default reltol ngspice resolves the race behind the gated clock's slow edge wrongly
+* and the wake-up counter skips (10 to 15), so reltol is tightened and the step capped at 10 ns
+.options reltol=1e-4
 
 vsrc0 src0 0 0.5
 vsrc1 src1 0 0.25
@@ -25,11 +35,14 @@ vtrack track 0 {vdd}
 vtrack_top track_top 0 {vdd}
 
 .control
-save i(vdd) sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 pre en_bias en_buf
-tran 1n 15u
+save i(vdd) i(vdd_logic) sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 pre en_bias en_buf
+tran 1n 15u 0 10n
 meas tran active avg i(vdd) from=5u to=7u
 meas tran stopped avg i(vdd) from=9.5u to=11.5u
 meas tran running avg i(vdd) from=13u to=15u
+meas tran logic_active avg i(vdd_logic) from=5u to=7u
+meas tran logic_stopped avg i(vdd_logic) from=9.5u to=11.5u
+meas tran logic_running avg i(vdd_logic) from=13u to=15u
 
 let drives = vector(11)
 let index = 0
@@ -39,17 +52,30 @@ foreach node sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 pre en_bias en_buf
   let index = index + 1
 end
 
-let active_ua = -active * 1e6
-let stopped_ua = -stopped * 1e6
-let running_ua = -running * 1e6
+* the macro and the sequencer have their own sources, and every figure but the logic's own is their sum
+let analog_active_ua = -active * 1e6
+let analog_stopped_ua = -stopped * 1e6
+let analog_running_ua = -running * 1e6
+let logic_active_ua = -logic_active * 1e6
+let logic_stopped_ua = -logic_stopped * 1e6
+let logic_running_ua = -logic_running * 1e6
+let active_ua = analog_active_ua + logic_active_ua
+let stopped_ua = analog_stopped_ua + logic_stopped_ua
+let running_ua = analog_running_ua + logic_running_ua
 let powerdown_ua = stopped_ua
 if running_ua > stopped_ua
   let powerdown_ua = running_ua
 end
 let drive_pd_v = vecmax(drives)
 echo active_ua = $&active_ua
+echo active_analog_ua = $&analog_active_ua
+echo active_logic_ua = $&logic_active_ua
 echo powerdown_stopped_ua = $&stopped_ua
 echo powerdown_running_ua = $&running_ua
+echo powerdown_analog_stopped_ua = $&analog_stopped_ua
+echo powerdown_analog_running_ua = $&analog_running_ua
+echo powerdown_logic_stopped_ua = $&logic_stopped_ua
+echo powerdown_logic_running_ua = $&logic_running_ua
 echo powerdown_ua = $&powerdown_ua
 echo switch_drive_in_powerdown_v = $&drive_pd_v
 .endc
