@@ -8,8 +8,9 @@ RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 VENV := build/venv
 PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
 FLOW_HOME ?= /opt/orfs/flow
-SYNTH_DIR := build/synth
-SYNTH_NETLIST := $(SYNTH_DIR)/results/sky130hd/sequencer/base/1_2_yosys.v
+SEQUENCER_PORTS := clk rst_n pd sel[2] sel[1] sel[0] sw[7] sw[6] sw[5] sw[4] sw[3] sw[2] sw[1] sw[0] pre en_bias en_buf ready
+ROUTED_DIR := build/routed
+ROUTED_NETLIST := $(ROUTED_DIR)/results/sky130hd/sequencer/base/6_final.v
 STDCELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # the measurement scripts that signoff runs take python3 from the path
@@ -54,18 +55,20 @@ build/channel.osdi: model/channel.va | build
 build/sequencer.vvp: $(RTL) | build
 	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL)
 
-# synthesis alone, with the flow's own configuration; place and route run in the flow bench
+# the routed sequencer, with its clock tree and hold buffers, for the gate-level benches
+# The stock flow's steps race under a parallel make, so it runs with -j1.
+# The flow bench runs the same flow again from scratch and judges it.
 synth: build/bruinputmux_sequencer.spice
 
-$(SYNTH_NETLIST): rtl/clock_gate.sv rtl/sequencer.sv flow/config.mk flow/constraint.sdc | build
-	rm -rf $(SYNTH_DIR)
-	mkdir -p $(SYNTH_DIR)
-	cd $(SYNTH_DIR) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
-	  WORK_HOME=$(CURDIR)/$(SYNTH_DIR) synth > synth.log 2>&1 || { tail -n 30 synth.log; exit 1; }
+$(ROUTED_NETLIST): rtl/clock_gate.sv rtl/sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl) | build
+	rm -rf $(ROUTED_DIR)
+	mkdir -p $(ROUTED_DIR)
+	cd $(ROUTED_DIR) && $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(ROUTED_DIR) finish > flow.log 2>&1 || { tail -n 30 flow.log; exit 1; }
 	test -s $@
 
-build/bruinputmux_sequencer.spice: $(SYNTH_NETLIST) flow/spice_netlist.py
-	python3 -m flow.spice_netlist $< $(STDCELL_SPICE) $@
+build/bruinputmux_sequencer.spice: $(ROUTED_NETLIST) flow/spice_netlist.py
+	python3 -m flow.spice_netlist $< $(STDCELL_SPICE) $@ --ports "$(SEQUENCER_PORTS)"
 
 flow:
 	flow/run
@@ -112,6 +115,7 @@ datasheet: all venv $(DOC_VENV)/ready
 	signoff sim signoff/bruinputmux.toml settle --corner tt --at rsource=1,10k,20k -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/source
 	signoff sim signoff/bruinputmux.toml fft --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/fft
 	$(DOC_VENV)/bin/python doc/plots/datasheet.py $(DATASHEET_RUNS) doc/plots
+	$(foreach gds,$(LAYOUTS),$(PYTHON_EXE) doc/plots/layout.py $(gds) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(gds:build/layout/%.gds=doc/plots/%.png) &&) true
 
 # channel model records outside ci, from the model bench's parameters at three corners
 MODEL_CORNERS := tt,ss_cold,ff_hot

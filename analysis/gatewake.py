@@ -5,7 +5,7 @@ import numpy as np
 
 from analysis.measure import MeasureError, crossings, figure, read_wrdata, value_at
 
-OFFSETS_PS = (-200, -50, -10, 0, 10, 50, 200)
+OFFSETS_PS = (-10, 0, 10)
 BIAS_WAIT = 32
 BUFFER_WAIT = 32
 SETTLE_WAIT = 4

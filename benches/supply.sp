@@ -3,7 +3,7 @@ supply current, connected and in power-down with the clock stopped and running
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/bruinputmux_sequencer.spice
 
-* synthesised sequencer on its own supply, driving the macro directly
+* routed sequencer on its own supply, driving the macro directly
 vdd_logic vdd_logic 0 {vdd}
 xsequencer clk rst_n pd sel2 sel1 sel0 sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 pre en_bias en_buf ready
 + vdd_logic 0 bruinputmux_sequencer

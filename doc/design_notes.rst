@@ -683,7 +683,7 @@ Not run: the model with mismatch, the model at the crossing corners, and the mod
 Sequencer flow
 --------------
 
-The sequencer goes through the stock OpenROAD flow (ORFS in ``$FLOW_HOME``) on sky130hd. ``flow/config.mk`` and ``flow/constraint.sdc`` configure it, and ``flow/run`` runs it from scratch in ``build/flow`` and prints the figures that ``analysis/flow.py`` reads from the flow's own reports. ``make all`` runs the same configuration through synthesis alone, in ``build/synth``, and ``flow/spice_netlist.py`` turns the netlist ``1_2_yosys.v`` into ``build/bruinputmux_sequencer.spice``, a subcircuit of the kit's cells that the ``supply`` and ``gatewake`` benches simulate.
+The sequencer goes through the stock OpenROAD flow (ORFS in ``$FLOW_HOME``) on sky130hd. ``flow/config.mk`` and ``flow/constraint.sdc`` configure it, and ``flow/run`` runs it from scratch in ``build/flow`` and prints the figures that ``analysis/flow.py`` reads from the flow's own reports. ``make all`` runs the same configuration through the whole flow in ``build/routed``, and ``flow/spice_netlist.py`` turns the routed netlist ``6_final.v``, with its clock tree and hold buffers, into ``build/bruinputmux_sequencer.spice``, a subcircuit of the kit's cells that the ``supply`` and ``gatewake`` benches simulate. The routed netlist lists its ports in alphabetical order, so the script takes the subcircuit's order from the Makefile and refuses a netlist whose ports differ from it. The wires' parasitics are not in the subcircuit.
 
 The flow times the Liberty corners ``ss_100C_1v60`` (slow) and ``ff_n40C_1v95`` (fast), with a 5% late and early derate set in the SDC and a hold margin of 0.1 ns in repair. The kit has no fast library at 1.98 V, so the fast corner stops at 1.95 V. ``pd`` is a false path, since it clears every flop and the clock gate's enable directly and its release is retimed by the synchroniser. ``clk`` is placed at the middle of the west edge. Before global placement the clock gate (``sky130_fd_sc_hd__dlclkp_1``) is fixed on the first free site of the row nearest the pin, and the ``clk`` net is marked dont_touch. The clock tree is built from the gate's output net alone (``-clk_nets``). After the tree and after the final report, ``check_clock_gate`` stops the flow unless the gate's ``CLK`` pin is the only load of ``clk`` and lies within 20 um of the pin. On the final database, with a ``clkbuf_2`` inserted by hand between the pin and the gate, the check fails with "clk drives clk_extra_buffer/A, not the clock gate". The dont_touch mark also refuses that edit until it is cleared.
 
@@ -711,16 +711,19 @@ The flow times the Liberty corners ``ss_100C_1v60`` (slow) and ``ff_n40C_1v95`` 
      - 0
      -
 
-The flow took 68 s of wall time on two cores. The clock gate sits 8.8 um from the pin. The routed block has 19 hold buffers and 5 clock buffers that the synthesised netlist in the benches does not have. The synthesised netlist (124 cells, 30 flops) also passed the sequencer's directed timing test in Icarus with the kit's Verilog models at zero delay, in a run outside CI.
+The flow took 68 s of wall time on two cores. The clock gate sits 8.8 um from the pin. The routed block of that run had 19 hold buffers and 5 clock buffers that the synthesised netlist (124 cells, 30 flops) does not have; the build of ``make all`` on 2026-12-25 has 153 cells on a die of 80 by 80 um (1688 um2 of cells), among them 17 hold buffers (``clkdlybuf4s15_1``) and a clock tree of three ``clkbuf_16`` and a ``bufinv_16``. The synthesised netlist also passed the sequencer's directed timing test in Icarus with the kit's Verilog models at zero delay, in a run outside CI.
 
 Placement stopped on the clock gate
    Global placement stopped with RSZ-3006 ("Failed to insert buffer before loads for net icg.enable") because the clock gate instance was marked dont_touch along with the ``clk`` net, and timing-driven placement could not buffer the gate's enable. Only the net is marked now. The gate is fixed in place, so placement cannot move it, and resizing could at most swap it for another ``dlclkp``, which the check accepts.
 
+Stock flow stopped under a parallel make
+   ``make all -j4`` stopped in the stock flow with "No rule to make target ... 2_1_floorplan.sdc", because the flow's own steps ran in parallel under the parent's job server. The Makefile now runs the flow with ``-j1``, and ``make all -j4`` then built ``build/routed`` in 71 s.
+
 Wake-up counter skipped on the kit's cells
-   In the first gate-level wake-up run every wake-up failed, with ``en_buf`` 28 cycles after ``en_bias`` instead of 32. The counter went from 10 to 15 and from 2 to 7. The synthesised netlist has no clock tree, so ``dlclkp_1`` drives all 30 flops and its output rises in 0.65 ns. At ngspice's default ``reltol`` of 1e-3 the steps across that edge were about 0.3 ns, and the third counter bit took the new value of the first. At ``reltol=1e-4`` the same netlist counts correctly, so ``supply`` and ``gatewake`` set it and cap the step at 10 ns. The routed netlist, with its tree and hold buffers, was not simulated.
+   In the first gate-level wake-up run every wake-up failed, with ``en_buf`` 28 cycles after ``en_bias`` instead of 32. The counter went from 10 to 15 and from 2 to 7. The synthesised netlist has no clock tree, so ``dlclkp_1`` drives all 30 flops and its output rises in 0.65 ns. At ngspice's default ``reltol`` of 1e-3 the steps across that edge were about 0.3 ns, and the third counter bit took the new value of the first. At ``reltol=1e-4`` the same netlist counts correctly, so ``supply`` and ``gatewake`` set it and cap the step at 10 ns. The benches now simulate the routed netlist, with its clock tree and hold buffers. At the default ``reltol`` it failed all three wake-ups of ``gatewake`` at tt as well (``en_buf`` 18, 14 and 6 cycles after ``en_bias``, ``signoff sim signoff/bruinputmux.toml gatewake --corner tt``, 7.4 minutes), and at ``reltol=1e-4`` it passed all three (18.6 minutes), so the option stays.
 
 Gate-level benches are slow
-   Each microsecond of clocked logic costs about 40 s of ngspice time, because the 1,513 transistors of the kit's cells are evaluated about 4 times per step and every clock edge needs tens of steps. ``supply`` took 10.6 minutes at tt and ``gatewake`` 41.7 minutes at tt. With the RTL in d_cosim, the 10 us of ``wakeup`` take 27 s. The seven wake-ups of ``gatewake`` are 35 us of clocked logic, so the bench sets ``minutes = 60``.
+   Each microsecond of clocked logic costs about 40 s of ngspice time, because the 1,513 transistors of the kit's cells are evaluated about 4 times per step and every clock edge needs tens of steps. ``supply`` took 10.6 minutes at tt and ``gatewake`` 41.7 minutes at tt on the synthesised netlist. With the RTL in d_cosim, the 10 us of ``wakeup`` take 27 s. ``gatewake`` had seven wake-ups, with ``pd`` released from -200 to +200 ps of a clock edge. It now keeps the three nearest the edge, -10, 0 and +10 ps, and on the routed netlist ``supply`` took 9.5 minutes at ff_hot and ``gatewake`` 18.6 minutes at tt; the bench keeps ``minutes = 60``.
 
 Logic current in the supply figures
    ``supply`` gives the sequencer its own source. Its figures from ``signoff sim`` on the synthesised netlist (buffer and bias extracted) are below. ``active_ua`` now counts the sequencer too, so it reads 261.8 uA at ff_hot, where no row applies. The kit's cell netlists give their transistors no junction areas, so the sequencer's junction leakage is not counted.

@@ -28,7 +28,7 @@ Findings
    * - 3
      - With a synchronous ``pd`` and the clock stopped, the switches and enables stay on in power-down and the macro draws about 200 uA. The sequencer's own current was not counted.
      - serious
-     - ``pd`` clears the switch and enable registers asynchronously, and the sequencer gates its own clock with sky130_fd_sc_hd__dlclkp. The synthesised sequencer joins ``powerdown_ua`` once the flow exists.
+     - ``pd`` clears the switch and enable registers asynchronously, and the sequencer gates its own clock with sky130_fd_sc_hd__dlclkp. The routed sequencer, on the kit's cell models and its own supply source, is part of ``powerdown_ua``.
      - ``supply`` at ff_hot, which also prints the highest switch drive in power-down; ``timing`` (power-down with no clock edge).
    * - 4
      - An offset sigma of 1.6 mV with 1.2 mV systematic sits exactly on the 6 mV limit, so half of all 30-sample estimates would fail.
@@ -74,7 +74,7 @@ Findings
      - Power-down current was measured only with the clock stopped, though the clock may keep running and the clock gate's own clock inverters, and any buffer ahead of it, toggle at 16 MHz.
      - serious
      - ``supply`` measures power-down with the clock stopped and running and reports the larger. The clock gate must sit directly at the ``clk`` pin, ahead of any buffer, which the sequencer's flow must keep.
-     - ``supply`` at ff_hot. The RTL sequencer draws no current in ngspice, so the synthesised netlist's share stays open until the flow exists.
+     - ``supply`` at ff_hot with the routed sequencer (0.192 uA with the clock running, ``signoff sim`` of 2026-12-25); ``flow`` checks that only the clock gate loads ``clk``, within 20 um of the pin.
 
 Review of the first landed circuit
 ----------------------------------
@@ -114,7 +114,7 @@ The first circuit was reviewed by reading its netlists and benches and by simula
      - The pulse test is noiseless, and three conversions 1 us apart are almost independent. At 165 uV about 1 change in 80 spreads its codes over 2 LSB at ff_hot.
      - serious
      - The noise bench prints that probability. The noise row stays pending after three recorded attempts, and the channel model carries the noise as a seeded source sized from .noise.
-     - ``noise`` with the project's row (100 uV), pending, and its ``spread_probability``; ``make model-pulse`` counts the spread over 2,000 changes of the model.
+     - ``noise`` with the project's row (100 uV), pending, and its ``spread_probability``; ``make model-pulse`` counts the spread over 2,000 changes of the model: 9, 0 and 34 changes at tt, ss_cold and ff_hot (1 in 222 and 1 in 59), against 1 in 247, 2459 and 64 from the bench's probability.
    * - 18
      - The bench's sampling switch injects charge that steps ``hold`` by -13 mV at 0.25 V and -7 mV at 0.75 V. Codes of -28 and 1008 would clip in a real ADC and hide a downward settling error.
      - minor

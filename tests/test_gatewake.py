@@ -89,10 +89,10 @@ def failures(time, columns):
 
 
 def test_clean_wakes_pass_with_either_latency():
-    time, columns = record(latencies=[2, 3, 2, 3, 2, 3, 2])
+    time, columns = record(latencies=[2, 3, 2])
     results = gatewake.wakes(time, columns)
-    assert [problems for _, problems, _ in results] == [[]] * 7
-    assert [latency for _, _, latency in results] == [2, 3, 2, 3, 2, 3, 2]
+    assert [problems for _, problems, _ in results] == [[]] * 3
+    assert [latency for _, _, latency in results] == [2, 3, 2]
 
 
 def test_main_prints_no_failures(tmp_path, capsys):
@@ -106,7 +106,7 @@ def test_main_prints_no_failures(tmp_path, capsys):
 
 def test_missing_edge_fails_one_wake():
     def drop_buffer(wake, events):
-        if wake == 3:
+        if wake == 1:
             events["v(en_buf)"] = []
     assert failures(*record(change=drop_buffer)) == 1
 
@@ -120,24 +120,24 @@ def test_bias_wait_one_cycle_long_fails():
 
 
 def test_latency_of_one_or_four_cycles_fails():
-    assert failures(*record(latencies=[2, 2, 2, 4, 3, 3, 3])) == 1
-    assert failures(*record(latencies=[2, 2, 2, 3, 3, 1, 3])) == 1
+    assert failures(*record(latencies=[2, 4, 3])) == 1
+    assert failures(*record(latencies=[2, 3, 1])) == 1
 
 
 def test_runt_on_an_idle_switch_fails():
     def runt(wake, events):
-        if wake == 5:
+        if wake == 1:
             when = events["v(en_buf)"][0][0] + 10e-9
             events["v(sw0)"] = [(when, 0.5 * VDD), (when + 1e-9, 0.0)]
     time, columns = record(change=runt)
     results = gatewake.wakes(time, columns)
-    assert [bool(problems) for _, problems, _ in results] == [False] * 5 + [True, False]
-    assert "v(sw0) glitches" in results[5][1]
+    assert [bool(problems) for _, problems, _ in results] == [False, True, False]
+    assert "v(sw0) glitches" in results[1][1]
 
 
 def test_switch_with_pre_fails():
     def overlap(wake, events):
-        if wake == 6:
+        if wake == 2:
             pre_off = events["v(pre)"][1][0]
             channel = next(name for name in events if name.startswith("v(sw"))
             events[channel] = [(pre_off - PERIOD / 2, VDD)]
@@ -146,8 +146,8 @@ def test_switch_with_pre_fails():
 
 def test_wrong_channel_fails():
     def swap(wake, events):
-        if wake == 2:
-            events["v(sw4)"] = events.pop("v(sw3)")
+        if wake == 0:
+            events["v(sw4)"] = events.pop("v(sw1)")
     assert failures(*record(change=swap)) == 1
 
 

@@ -57,3 +57,19 @@ def test_broken_netlists_fail(old, new):
     assert old in NETLIST
     with pytest.raises(NetlistError):
         spice(NETLIST.replace(old, new), LIBRARY, "top_cells")
+
+
+def test_port_order_given():
+    order = ["q[0]", "sel[1]", "clk", "q[1]", "rst_n", "sel[0]"]
+    lines = spice(NETLIST, LIBRARY, "top_cells", order).splitlines()
+    assert lines[1] == ".subckt top_cells q0 sel1 clk q1 rst_n sel0 vdd vss"
+
+
+@pytest.mark.parametrize("order", [
+    ["clk", "rst_n", "sel[1]", "sel[0]", "q[1]"],
+    ["clk", "rst_n", "sel[1]", "sel[0]", "q[1]", "q[0]", "q[2]"],
+    ["clk", "rst_n", "sel1", "sel0", "q[1]", "q[0]"],
+])
+def test_port_order_must_match(order):
+    with pytest.raises(NetlistError):
+        spice(NETLIST, LIBRARY, "top_cells", order)
