@@ -35,7 +35,7 @@ Block diagram
    * - ``bruinputmux_bias``
      - self-biased beta multiplier with res_high_po, a start-up circuit that turns itself off, power-down
    * - sequencer
-     - SystemVerilog, synthesised to sky130_fd_sc_hd: wake-up order, break-before-make changes, power-down with its own clock gate
+     - SystemVerilog, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow: wake-up order, break-before-make changes, power-down with its own clock gate
 
 Pins
 ----
@@ -116,7 +116,7 @@ Power-down and wake-up
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the ``.ci/run`` of CIDATE on a clean clone, unless its source names another run. "Extracted" means the buffer and the bias cell as extracted layouts (capacitance only) with the pads, channel switches and precharge switch as schematics, since those three cells are not drawn yet. "Schematic" means every cell as a schematic. The sequencer is the RTL in ngspice's d_cosim, except in the ``supply`` and ``gatewake`` benches, which simulate the routed netlist on the kit's standard-cell models. Corners: tt is 1.8 V, 27 C, typical models and passives; ss_cold is 1.62 V, -40 C, slow models, high passives; ff_hot is 1.98 V, 85 C, fast models, low passives. Min and max are over the corners at which the row is simulated, and a blank means that no run gives the figure.
+Every figure below comes from the ``.ci/run`` of 2026-12-25 (29 minutes, ``SIGNOFF OPEN`` with the noise row alone open) on a clean clone, unless its source names another run. "Extracted" means the buffer and the bias cell as extracted layouts (capacitance only) with the pads, channel switches and precharge switch as schematics, since those three cells are not drawn yet. "Schematic" means every cell as a schematic. The sequencer is the RTL in ngspice's d_cosim, except in the ``supply`` and ``gatewake`` benches, which simulate the routed netlist on the kit's standard-cell models. Corners: tt is 1.8 V, 27 C, typical models and passives; ss_cold is 1.62 V, -40 C, slow models, high passives; ff_hot is 1.98 V, 85 C, fast models, low passives. Min and max are over the corners at which the row is simulated, and a blank means that no run gives the figure.
 
 .. list-table::
    :header-rows: 1
@@ -223,17 +223,17 @@ Every figure below comes from the ``.ci/run`` of CIDATE on a clean clone, unless
    * - Active current, macro and sequencer
      - 16 MHz clock, channel connected
      -
-     - 202.2
-     -
+     - 208.1
+     - 267.5
      - uA
-     - ``supply`` at tt, extracted, routed sequencer; limit 260 uA
+     - ``supply`` at tt and ff_hot, extracted, routed sequencer; limit 260 uA at tt, no limit at ff_hot
    * - Power-down current, macro and sequencer
      - larger of clock running and stopped
      -
-     -
-     - 0.184
+     - 0.120
+     - 0.192
      - uA
-     - ``supply`` at ff_hot, extracted, routed sequencer; limit 1 uA
+     - ``supply`` at tt and ff_hot, extracted, routed sequencer; limit 1 uA at ff_hot
    * - Buffer phase margin
      - follower, 2 pF
      - 65.5
@@ -285,11 +285,11 @@ Every figure below comes from the ``.ci/run`` of CIDATE on a clean clone, unless
      - ``switch`` at ff_hot, schematic; limit 0.1 nA
    * - Input capacitance at the pin
      - pin and switch side at 0.5 V, switch open
-     - 0.56
-     - 0.61
-     - 0.65
+     - 0.563
+     - 0.612
+     - 0.650
      - pF
-     - ``model`` bench's block runs, schematic
+     - ``switch``, schematic
    * - Supply ``vdd``
      -
      - 1.62
@@ -407,27 +407,27 @@ The sequencer (``rtl/sequencer.sv`` and ``rtl/clock_gate.sv``) goes through the 
      - fast
      - Source
    * - Setup slack, ns
-     - SETUPSLOW
-     - SETUPFAST
+     - 16.43
+     - 17.88
      - ``flow``, limit 0 min
    * - Hold slack, ns
-     - HOLDSLOW
-     - HOLDFAST
+     - 0.682
+     - 0.208
      - ``flow``, limit 0 min
    * - Detailed-route DRC errors and antenna violations
-     - ROUTEVIOL
+     - 0 and 0
      -
      - ``flow``, limit 0
    * - Sequencer current, active at 16 MHz, uA
-     - LOGICTT (tt)
+     - 11.5 (tt)
      - 14.0 (ff_hot)
      - ``supply``, routed netlist on the kit's cell models
    * - Sequencer current in power-down, clock running / stopped, uA
-     - LOGICPDTT (tt)
+     - 0.120 / 0.0022 (tt)
      - 0.185 / 0.022 (ff_hot)
      - ``supply``, routed netlist
 
-The ``supply`` and ``gatewake`` benches simulate the routed netlist (``build/routed``, with its clock tree and hold buffers, no wire parasitics) on the kit's standard-cell SPICE models, each on its own ``vdd_logic`` source. ``gatewake`` releases ``pd`` 10 ps before, at, and 10 ps after a rising clock edge and checks that each wake-up runs the timing table, with GWFIG failed wake-ups at the three corners. With the clock running in power-down, the sequencer's current is its clock gate's input switching; the gate holds every flop's clock still.
+The ``supply`` and ``gatewake`` benches simulate the routed netlist (``build/routed``, with its clock tree and hold buffers, no wire parasitics) on the kit's standard-cell SPICE models, each on its own ``vdd_logic`` source. ``gatewake`` releases ``pd`` 10 ps before, at, and 10 ps after a rising clock edge and checks that each wake-up runs the timing table, with 0 failed wake-ups at the three corners. With the clock running in power-down, the sequencer's current is its clock gate's input switching; the gate holds every flop's clock still.
 
 Integration notes
 -----------------
@@ -437,7 +437,7 @@ Integration notes
 - ``clk`` is 16 MHz. The timing table counts cycles, so a slower clock lengthens every wait. ``clk`` may stop in power-down.
 - ``rst_n`` acts as power-down. ``pd`` may change at any time relative to ``clk``.
 - The benches sample ``out`` with a bottom-plate sampler on 2 pF on the ADC's own supply. A top-plate sampler injects charge into ``out`` that depends on the input.
-- The sources that drive the inputs must hold their level through a change. At connect the pin capacitance (0.56 to 0.65 pF with the switch side, ``model`` bench's block runs) shares its charge with ``muxo``, and the source restores it; the settling times above include that for a 10 kOhm source.
+- The sources that drive the inputs must hold their level through a change. At connect the pin capacitance (0.56 to 0.65 pF with the switch side, ``switch`` bench) shares its charge with ``muxo``, and the source restores it; the settling times above include that for a 10 kOhm source.
 
 Layout
 ------

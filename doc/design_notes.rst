@@ -711,7 +711,7 @@ The flow times the Liberty corners ``ss_100C_1v60`` (slow) and ``ff_n40C_1v95`` 
      - 0
      -
 
-The flow took 68 s of wall time on two cores. The clock gate sits 8.8 um from the pin. The routed block of that run had 19 hold buffers and 5 clock buffers that the synthesised netlist (124 cells, 30 flops) does not have; the build of ``make all`` on 2026-12-25 has 153 cells on a die of 80 by 80 um (1688 um2 of cells), among them 17 hold buffers (``clkdlybuf4s15_1``) and a clock tree of three ``clkbuf_16`` and a ``bufinv_16``. The synthesised netlist also passed the sequencer's directed timing test in Icarus with the kit's Verilog models at zero delay, in a run outside CI.
+The flow took 68 s of wall time on two cores. In the ``.ci/run`` of 2026-12-25 (commit 92703f5) the same bench gave setup slacks of 16.43 and 17.88 ns, hold slacks of 0.682 and 0.208 ns, no DRC errors and no antenna violations, in 71 s. The clock gate sits 8.8 um from the pin. The routed block of that run had 19 hold buffers and 5 clock buffers that the synthesised netlist (124 cells, 30 flops) does not have; the build of ``make all`` on 2026-12-25 has 153 cells on a die of 80 by 80 um (1688 um2 of cells), among them 17 hold buffers (``clkdlybuf4s15_1``) and a clock tree of three ``clkbuf_16`` and a ``bufinv_16``. The synthesised netlist also passed the sequencer's directed timing test in Icarus with the kit's Verilog models at zero delay, in a run outside CI.
 
 Placement stopped on the clock gate
    Global placement stopped with RSZ-3006 ("Failed to insert buffer before loads for net icg.enable") because the clock gate instance was marked dont_touch along with the ``clk`` net, and timing-driven placement could not buffer the gate's enable. Only the net is marked now. The gate is fixed in place, so placement cannot move it, and resizing could at most swap it for another ``dlclkp``, which the check accepts.
@@ -726,28 +726,40 @@ Gate-level benches are slow
    Each microsecond of clocked logic costs about 40 s of ngspice time, because the 1,513 transistors of the kit's cells are evaluated about 4 times per step and every clock edge needs tens of steps. ``supply`` took 10.6 minutes at tt and ``gatewake`` 41.7 minutes at tt on the synthesised netlist. With the RTL in d_cosim, the 10 us of ``wakeup`` take 27 s. ``gatewake`` had seven wake-ups, with ``pd`` released from -200 to +200 ps of a clock edge. It now keeps the three nearest the edge, -10, 0 and +10 ps, and on the routed netlist ``supply`` took 9.5 minutes at ff_hot and ``gatewake`` 18.6 minutes at tt; the bench keeps ``minutes = 60``.
 
 Logic current in the supply figures
-   ``supply`` gives the sequencer its own source. Its figures from ``signoff sim`` on the synthesised netlist (buffer and bias extracted) are below. ``active_ua`` now counts the sequencer too, so it reads 261.8 uA at ff_hot, where no row applies. The kit's cell netlists give their transistors no junction areas, so the sequencer's junction leakage is not counted.
+   ``supply`` gives the sequencer its own source. Its figures are below, first on the synthesised netlist (``signoff sim``, before the benches took the routed one) and then on the routed netlist from the ``.ci/run`` of 2026-12-25 on commit 92703f5 (buffer and bias extracted in both). ``active_ua`` counts the sequencer too, so it reads 267.5 uA at ff_hot, where no row applies. The routed netlist's clock tree and hold buffers add about 6 uA at 16 MHz. The kit's cell netlists give their transistors no junction areas, so the sequencer's junction leakage is not counted.
 
    .. list-table::
       :header-rows: 1
 
       * - Figure
-        - tt
-        - ff_hot
+        - tt, synthesised
+        - ff_hot, synthesised
+        - tt, routed
+        - ff_hot, routed
       * - Active, macro, uA
+        - 196.56
+        - 253.53
         - 196.56
         - 253.53
       * - Active, sequencer, uA
         - 5.65
         - 8.25
+        - 11.52
+        - 14.02
       * - Power-down with the clock stopped, macro and sequencer, uA
         - 0.0010 and 0.0017
         - 0.0048 and 0.0141
+        - 0.0010 and 0.0022
+        - 0.0048 and 0.0217
       * - Power-down with the clock running, macro and sequencer, uA
         - 0.0002 and 0.1192
         - 0.0065 and 0.1775
+        - 0.0002 and 0.1197
+        - 0.0065 and 0.1851
       * - ``powerdown_ua``, the larger total, uA (1 max at ff_hot)
         - 0.119
         - 0.184
+        - 0.120
+        - 0.192
 
    With the clock running in power-down, the sequencer's current is the clock gate's own input switching at 16 MHz, because the gate holds every flop's clock still.

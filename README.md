@@ -16,7 +16,7 @@ bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on
 Results
 -------
 
-Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone (`signoff run` on each configuration in `signoff/`). The buffer and the bias cell are simulated as extracted layouts (capacitance only) in every bench; the pads, channel switches and precharge switch are schematics, and the sequencer is RTL in d_cosim. Limits are the specification's, except the rows marked "project", which are the project's own.
+Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of commit 92703f5 (`signoff run` on each configuration in `signoff/`, 1755 s). The buffer and the bias cell are simulated as extracted layouts (capacitance only) in every bench; the pads, channel switches and precharge switch are schematics. The sequencer is RTL in d_cosim, except in `supply` and `gatewake`, which simulate its routed netlist on the kit's standard-cell models. The model rows come from the Verilog-A channel model, whose parameters the `model` and `fft` benches set from block runs at each corner. `doc/datasheet.rst` gives the same figures as minimum, typical and maximum. Limits are the specification's, except the rows marked "project", which are the project's own.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -31,8 +31,8 @@ Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone (`sig
 | endpoint INL | 0.49 mV max | 0.0117 | 0.0086 | 0.0208 | met |
 | wake-up to 0.24 mV | 5 us max | 4.38 | 4.42 | 4.37 | met |
 | output error as `ready` rises after wake-up (project) | 0.24 mV max | 0.025 | 0.097 | 0.020 | met |
-| active current | 260 uA max | 196.6 | | | met |
-| power-down current, larger of clock running and stopped | 1 uA max | | | 0.0065 | met |
+| active current, macro and sequencer | 260 uA max | 208.1 | | | met |
+| power-down current, macro and sequencer, larger of clock running and stopped | 1 uA max | | | 0.192 | met |
 | buffer phase margin with 2 pF (also in `signoff/buffer.toml`) | 60 deg min | 71.4 | 76.5 | 65.5 | met |
 | bias start-up time, worst of enable, 100 us and 10 ms ramps and brown-out | 2 us max | 0.208 | 0.422 | 0.167 | met |
 | bias current after start-up (also in `signoff/bias.toml`) | 1 uA min | 10.55 | 8.72 | 12.66 | met |
@@ -40,12 +40,21 @@ Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone (`sig
 | channel switch on-resistance, 0.80 V over 0.75 V (project) | 2 max | | 1.65 | | met |
 | channel switch off current (project) | 0.1 nA max | | | 0.00086 | met |
 | sequencer timing table, failed checks (project) | 0 | 0 | | | met |
+| sequencer self-checking bench, failed comparisons | 0 | 0 | | | met |
+| sequencer reset test, unknown outputs | 0 | 0 | | | met |
+| sequencer flow, setup slack (worse of the slow and fast Liberty corners) | 0 ns min | 16.43 | | | met |
+| sequencer flow, hold slack (worse of slow and fast) | 0 ns min | 0.208 | | | met |
+| sequencer flow, detailed-route DRC errors and antenna violations | 0 | 0 | | | met |
+| routed sequencer on the kit's cells, failed wake-ups with `pd` at -10, 0, +10 ps of a clock edge (project) | 0 | 0 | 0 | 0 | met |
+| model against transistors, settling error | 10% max | 5.5 | 5.8 | 9.2 | met |
+| model settling time (project) | 250 ns max | 85.7 | 110.5 | 82.0 | met |
 | output noise on 2 pF (project, .noise estimate) | 100 uV max | 136.7 | 109.6 | 163.3 | missed, pending |
 | endpoint INL, stretch | 0.24 mV max | 0.0117 | 0.0086 | 0.0208 | met, gates nothing |
+| model SINAD, 99.85 kHz at 1 MS/s, 10 bits, with the estimated noise, stretch | 59 dB min | 59.02 | 59.91 | 58.19 | missed at ff_hot, gates nothing |
 
-Corners: tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C with high passives; ff_hot is 1.98 V, 85 C with low passives. Figures left empty were not simulated at that corner, because the row is defined at fewer corners. `signoff/buffer.toml` and `signoff/bias.toml` end SIGNOFF PASS: DRC clean and LVS matched for both cells, and the planted fault `tests/faults/centroid.patch` (one finger of the input pair wired across the centroid) fails LVS of the buffer. The main configuration ends SIGNOFF OPEN, with the planted fault `tests/faults/startup_gate.patch` caught by `startup_current`, and only the items of `signoff/pending` open.
+Corners: tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C with high passives; ff_hot is 1.98 V, 85 C with low passives. Figures left empty were not simulated at that corner, because the row is defined at fewer corners. `signoff/buffer.toml` and `signoff/bias.toml` end SIGNOFF PASS: DRC clean and LVS matched for both cells, and the planted fault `tests/faults/centroid.patch` (one finger of the input pair wired across the centroid) fails LVS of the buffer. The main configuration ends SIGNOFF OPEN, with only the noise row of `signoff/pending` open, and catches its three planted faults: `tests/faults/startup_gate.patch` by `startup_current` (0.0000067 uA at ss_cold), `tests/faults/precharge_overlap.patch` (`pre` and the new switch on in the same half cycle) by `logic_bench` (3399 failed comparisons) and `tests/faults/compensation.patch` (four times the compensation capacitor, in the schematic and the layout script) by `model_settling_time` (358 to 623 ns).
 
-Other figures of the same run: buffer unity-gain frequency 20.0, 17.4 and 22.7 MHz and open-loop gain 88.1, 89.7 and 85.7 dB (tt, ss_cold, ff_hot); input pair 197 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; offset mean -0.56 mV and sigma 1.07 mV at tt over 30 samples; active current 253.5 uA at ff_hot; pin capacitance 0.56 to 0.65 pF; bias current as the supply passes 1.62 V 8.72 to 12.60 uA over the three corners and the ramp and brown-out cases. The channel model and its `model` and `fft` benches were added after that run, so their figures are not in this table; `doc/design_notes.rst` records them from `signoff sim` at the three corners. The sequencer's self-checking bench, its reset test and its flow are not built yet.
+Other figures of the same run: buffer unity-gain frequency 20.0, 17.4 and 22.7 MHz and open-loop gain 88.1, 89.7 and 85.7 dB (tt, ss_cold, ff_hot); input pair 197 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; offset mean -0.56 mV and sigma 1.07 mV at tt over 30 samples; active current 267.5 uA at ff_hot (253.5 uA the macro, 14.0 uA the sequencer; no row at ff_hot); the sequencer's current in power-down 0.120 uA at tt and 0.185 uA at ff_hot with the clock running, which the clock gate's input draws; pin capacitance 0.56 to 0.65 pF; bias current as the supply passes 1.62 V 8.72 to 12.60 uA over the three corners and the ramp and brown-out cases. Model: first-stage unity-gain frequency fitted to 16.52, 13.24 and 21.05 MHz; SFDR 84.3, 83.9 and 82.7 dB and ENOB 9.51, 9.66 and 9.37; the `noise` bench's probability that three conversions spread over 2 LSB or more, 1 change in 247, 2459 and 64. Flow: setup slack 16.43 ns (slow) and 17.88 ns (fast), hold slack 0.682 and 0.208 ns, 71 s of wall time.
 
 Timing
 ------
@@ -92,7 +101,7 @@ Integration notes
 Layout
 ------
 
-The buffer and the bias cell are drawn by short Magic Tcl scripts in `layout/` (`make layout`); the channel, pad and precharge cells and the macro's top level are not drawn yet. Every bench of the macro simulates the extracted buffer and bias cell (capacitance only), with the other cells as schematics.
+The buffer and the bias cell are drawn by short Magic Tcl scripts in `layout/` (`make layout`); the channel, pad and precharge cells and the macro's top level are not drawn yet. The sequencer is placed and routed by the stock OpenROAD flow on a die of 80 by 80 um (`make synth` into `build/routed`, and `flow/run` for the `flow` bench), not yet joined to the macro. Every bench of the macro simulates the extracted buffer and bias cell (capacitance only), with the other cells as schematics.
 
 | Cell | Area | Drawn |
 |---|---|---|
@@ -112,18 +121,19 @@ Files
 | `spice/` | hand-written levels: `bruinputmux_channel`, `bruinputmux_mux`, `bruinputmux` (the analog macro) |
 | `layout/` | Magic Tcl scripts of the drawn cells, and their shared drawing primitives (paint, vias, taps, device placement, buses) in `layout/common/draw.tcl` |
 | `rtl/` | sequencer, clock gate and the d_cosim wrapper |
+| `flow/` | the sequencer's stock-flow configuration, constraints and clock-gate placement and check, `flow/run`, and `flow/spice_netlist.py`, which turns the routed netlist into a subcircuit of the kit's cells |
 | `benches/` | ngspice decks, one per row of the specification |
 | `model/` | the Verilog-A channel model (`channel.va`, compiled by OpenVAF into `build/channel.osdi`) and the block decks from which the `model` and `fft` benches set its parameters |
 | `analysis/` | measurements run after the decks (quantiser, code spread, settling, INL, offsets, start-up, FFT, noise spread probability) and the model's command benches |
-| `tests/` | tests of the measurements and of the sequencer's timing; `tests/faults/` holds the planted faults |
+| `tests/` | tests of the measurements and scripts, the sequencer's directed test, self-checking bench with its reference model, and reset test; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configurations of the crossing and mismatch sweeps, kept out of CI |
-| `doc/` | design review table, design notes, layout pictures and the script that draws them |
+| `doc/` | datasheet (`doc/datasheet.rst`), design review table, design notes, and the plots with the scripts that draw them (`doc/plots/`) |
 
 Running
 -------
 
-The machine needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The machine needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenVAF, Yosys, OpenROAD with its stock flow in `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 Two commands set up everything from a fresh clone:
 
@@ -132,7 +142,9 @@ make pulse    # builds netlists, layouts, the sequencer and the Python venv, run
 make test     # builds the same and runs the tests of the measurements and the sequencer
 ```
 
-`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The run of 2026-12-25 on a clean clone with an empty HOME took 169 s of wall time on the 8-core build machine. It ended SIGNOFF PASS on `signoff/bias.toml` and `signoff/buffer.toml` and SIGNOFF OPEN on `signoff/bruinputmux.toml`.
+`make all` also compiles the channel model and runs the sequencer through the stock flow (about a minute).
+
+`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The run of 2026-12-25 on a clean clone of commit 92703f5 with an empty HOME took 1755 s (29 minutes) of wall time on the 8-core build machine, most of it the three gate-level `gatewake` runs (about 20 minutes each, in parallel). It ended SIGNOFF PASS on `signoff/bias.toml` and `signoff/buffer.toml` and SIGNOFF OPEN on `signoff/bruinputmux.toml`.
 
 Sweeps too long for CI are make targets, and their results, misses too, are in `doc/design_notes.rst`:
 
@@ -142,6 +154,8 @@ make mismatch SWEEP_JOBS=4    # 100 offset samples at tt and ff_hot, 10 samples 
 make model-params             # the model bench at tt, ss_cold and ff_hot into build/model
 make model-linearity          # DNL and INL of the model's codes over the input range
 make model-pulse              # 2,000 changes of the model with its noise, share of codes spread over 2 LSB
+make sequencer-bench          # the sequencer's self-checking bench and reset test alone
+make datasheet SWEEP_JOBS=4   # the datasheet's runs into build/datasheet, and its curves and layout pictures
 ```
 
 The last crossing run, with the buffer and bias extracted, met every row at ss and ff at 1.62 V and 85 C, ss at -40 C with low passives, ff at 1.98 V and 85 C with high passives, and sf and fs at both temperature ends. Its first pass missed the phase margin at ss, -40 C, low passives (59.8 degrees), which a larger nulling resistor mended (64.0 degrees). The closest figures are the precharge error at ff, 1.98 V, 85 C, high passives (9.76 mV against 10 mV) and the switch's on-resistance ratio at fs, -40 C (1.75 against 2). Over 100 mismatch samples the offset is 4.14 mV at tt and 4.82 mV at ff_hot (\|mean\| + 3 sigma, 6 mV max); two of ten pulse-test samples at tt spread their codes by 1 LSB, on the limit. The tables are in `doc/design_notes.rst`.
@@ -149,4 +163,4 @@ The last crossing run, with the buffer and bias extracted, met every row at ss a
 Open items
 ----------
 
-`signoff/pending` lists every row that is not met yet, with its figure, and every part of the specification that is not built yet: the sequencer's self-checking bench, reset test and synthesis flow, the datasheet and the planted fault of the precharge overlapping the new switch. The noise row, the project's own, stays missed after three recorded attempts (`doc/design_notes.rst`). Until the sequencer is synthesised, `powerdown_ua` counts the analog macro alone, because the RTL in d_cosim draws no current. The channel, pad and precharge cells and the macro's top level are not drawn yet, so they are simulated as schematics.
+`signoff/pending` holds one item: the output noise row, the project's own, missed at every corner (136.7, 109.6 and 163.3 uV against 100 uV) after three recorded attempts (`doc/design_notes.rst`). With that noise the model spreads the three codes of about 1 change in 250 at tt and 1 in 64 at ff_hot over 2 LSB, while the noiseless transistor pulse test keeps every change within 1 LSB; the model's SINAD stretch row is missed at ff_hot for the same reason. The channel, pad and precharge cells and the macro's top level are not drawn yet, so they are simulated as schematics with estimated wire loads, and the routed sequencer is simulated without its wire parasitics. No ESD strike is simulated.
