@@ -134,7 +134,7 @@ The first circuit was reviewed by reading its netlists and benches and by simula
      - With circuit faults patching both views of a drawn block, the centroid fault would match in LVS and become an offset fault instead.
      - minor
      - The layout fault patches the buffer's layout script alone. The compensation capacitor is an array of unit capacitors at the cell's edge, so its fault changes only a count.
-     - ``fault_centroid`` fails lvs of the buffer in ``signoff/buffer.toml``. The compensation fault is not built yet and stays on the pending list.
+     - ``fault_centroid`` fails lvs of the buffer in ``signoff/buffer.toml``. ``fault_compensation`` patches the schematic and the layout script alike (16 units in place of 4), so LVS matches and ``model_settling_time`` fails (358 to 623 ns, ``.ci/run`` of 2026-12-25).
    * - 22
      - Timing start-up from the supply passing 1.62 V measures the cell's supply dependence. A cell 6% lower at 1.62 V than at 1.98 V would read 0.3 ms on a 10 ms ramp.
      - minor
