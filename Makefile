@@ -7,7 +7,6 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 VENV := build/venv
 PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
-FLOW_HOME ?= /opt/orfs/flow
 SEQUENCER_PORTS := clk rst_n pd sel[2] sel[1] sel[0] sw[7] sw[6] sw[5] sw[4] sw[3] sw[2] sw[1] sw[0] pre en_bias en_buf ready
 ROUTED_DIR := build/routed
 ROUTED_NETLIST := $(ROUTED_DIR)/results/sky130hd/sequencer/base/6_final.v
@@ -55,16 +54,12 @@ build/channel.osdi: model/channel.va | build
 build/sequencer.vvp: $(RTL) | build
 	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL)
 
-# the routed sequencer, with its clock tree and hold buffers, for the gate-level benches
-# The stock flow's steps race under a parallel make, so it runs with -j1.
-# The flow bench runs the same flow again from scratch and judges it.
+# the routed sequencer, with its clock tree and hold buffers, for the gate-level benches,
+# by the same script as the flow bench, which runs it again from scratch in build/flow
 synth: build/bruinputmux_sequencer.spice
 
-$(ROUTED_NETLIST): rtl/clock_gate.sv rtl/sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl) | build
-	rm -rf $(ROUTED_DIR)
-	mkdir -p $(ROUTED_DIR)
-	cd $(ROUTED_DIR) && $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
-	  WORK_HOME=$(CURDIR)/$(ROUTED_DIR) finish > flow.log 2>&1 || { tail -n 30 flow.log; exit 1; }
+$(ROUTED_NETLIST): flow/run rtl/clock_gate.sv rtl/sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl) | build
+	flow/run $(ROUTED_DIR)
 	test -s $@
 
 build/bruinputmux_sequencer.spice: $(ROUTED_NETLIST) flow/spice_netlist.py
@@ -110,12 +105,11 @@ $(DOC_VENV)/ready: requirements.txt doc/requirements.txt | build
 	$(DOC_VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt -r doc/requirements.txt
 	touch $@
 
-datasheet: all venv $(DOC_VENV)/ready
+datasheet: all plots venv $(DOC_VENV)/ready
 	signoff sim signoff/bruinputmux.toml settle inl pulse wakeup --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/corners
 	signoff sim signoff/bruinputmux.toml settle --corner tt --at rsource=1,10k,20k -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/source
 	signoff sim signoff/bruinputmux.toml fft --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out $(DATASHEET_RUNS)/fft
 	$(DOC_VENV)/bin/python doc/plots/datasheet.py $(DATASHEET_RUNS) doc/plots
-	$(foreach gds,$(LAYOUTS),$(PYTHON_EXE) doc/plots/layout.py $(gds) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(gds:build/layout/%.gds=doc/plots/%.png) &&) true
 
 # channel model records outside ci, from the model bench's parameters at three corners
 MODEL_CORNERS := tt,ss_cold,ff_hot

@@ -8,8 +8,8 @@ vdd_logic vdd_logic 0 {vdd}
 xsequencer clk rst_n pd sel2 sel1 sel0 sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 pre en_bias en_buf ready
 + vdd_logic 0 bruinputmux_sequencer
 
-* at the default reltol ngspice resolves the race behind the gated clock's slow edge wrongly
-* and the wake-up counter skips (10 to 15), so reltol is tightened and the step capped at 10 ns
+* at the default reltol the wake-up counter skipped in gate-level runs, on the synthesised netlist
+* (10 to 15) and on the routed one, so reltol is tightened and the step capped at 10 ns
 .options reltol=1e-4
 
 vsrc0 src0 0 0.5

@@ -683,7 +683,7 @@ Not run: the model with mismatch, the model at the crossing corners, and the mod
 Sequencer flow
 --------------
 
-The sequencer goes through the stock OpenROAD flow (ORFS in ``$FLOW_HOME``) on sky130hd. ``flow/config.mk`` and ``flow/constraint.sdc`` configure it, and ``flow/run`` runs it from scratch in ``build/flow`` and prints the figures that ``analysis/flow.py`` reads from the flow's own reports. ``make all`` runs the same configuration through the whole flow in ``build/routed``, and ``flow/spice_netlist.py`` turns the routed netlist ``6_final.v``, with its clock tree and hold buffers, into ``build/bruinputmux_sequencer.spice``, a subcircuit of the kit's cells that the ``supply`` and ``gatewake`` benches simulate. The routed netlist lists its ports in alphabetical order, so the script takes the subcircuit's order from the Makefile and refuses a netlist whose ports differ from it. The wires' parasitics are not in the subcircuit.
+The sequencer goes through the stock OpenROAD flow (ORFS in ``$FLOW_HOME``) on sky130hd. ``flow/config.mk`` and ``flow/constraint.sdc`` configure it, and ``flow/run`` runs it from scratch in ``build/flow`` and prints the figures that ``analysis/flow.py`` reads from the flow's own reports. ``make all`` runs the same script on the same configuration in ``build/routed`` (``flow/run build/routed``), and ``flow/spice_netlist.py`` turns the routed netlist ``6_final.v``, with its clock tree and hold buffers, into ``build/bruinputmux_sequencer.spice``, a subcircuit of the kit's cells that the ``supply`` and ``gatewake`` benches simulate. The routed netlist lists its ports in alphabetical order, so the script takes the subcircuit's order from the Makefile and refuses a netlist whose ports differ from it. The wires' parasitics are not in the subcircuit.
 
 The flow times the Liberty corners ``ss_100C_1v60`` (slow) and ``ff_n40C_1v95`` (fast), with a 5% late and early derate set in the SDC and a hold margin of 0.1 ns in repair. The kit has no fast library at 1.98 V, so the fast corner stops at 1.95 V. ``pd`` is a false path, since it clears every flop and the clock gate's enable directly and its release is retimed by the synchroniser. ``clk`` is placed at the middle of the west edge. Before global placement the clock gate (``sky130_fd_sc_hd__dlclkp_1``) is fixed on the first free site of the row nearest the pin, and the ``clk`` net is marked dont_touch. The clock tree is built from the gate's output net alone (``-clk_nets``). After the tree and after the final report, ``check_clock_gate`` stops the flow unless the gate's ``CLK`` pin is the only load of ``clk`` and lies within 20 um of the pin. On the final database, with a ``clkbuf_2`` inserted by hand between the pin and the gate, the check fails with "clk drives clk_extra_buffer/A, not the clock gate". The dont_touch mark also refuses that edit until it is cleared.
 
@@ -717,7 +717,7 @@ Placement stopped on the clock gate
    Global placement stopped with RSZ-3006 ("Failed to insert buffer before loads for net icg.enable") because the clock gate instance was marked dont_touch along with the ``clk`` net, and timing-driven placement could not buffer the gate's enable. Only the net is marked now. The gate is fixed in place, so placement cannot move it, and resizing could at most swap it for another ``dlclkp``, which the check accepts.
 
 Stock flow stopped under a parallel make
-   ``make all -j4`` stopped in the stock flow with "No rule to make target ... 2_1_floorplan.sdc", because the flow's own steps ran in parallel under the parent's job server. The Makefile now runs the flow with ``-j1``, and ``make all -j4`` then built ``build/routed`` in 71 s.
+   ``make all -j4`` stopped in the stock flow with "No rule to make target ... 2_1_floorplan.sdc", because the flow's own steps ran in parallel under the parent's job server. ``flow/run`` now runs the stock flow with ``-j1``, and the Makefile builds ``build/routed`` by calling ``flow/run build/routed``, so the flow bench and the build share one invocation. ``make all -j4`` then built ``build/routed`` in 72 s, with the same subcircuit as before, and ``make flow -j4`` ran to the end.
 
 Wake-up counter skipped on the kit's cells
    In the first gate-level wake-up run every wake-up failed, with ``en_buf`` 28 cycles after ``en_bias`` instead of 32. The counter went from 10 to 15 and from 2 to 7. The synthesised netlist has no clock tree, so ``dlclkp_1`` drives all 30 flops and its output rises in 0.65 ns. At ngspice's default ``reltol`` of 1e-3 the steps across that edge were about 0.3 ns, and the third counter bit took the new value of the first. At ``reltol=1e-4`` the same netlist counts correctly, so ``supply`` and ``gatewake`` set it and cap the step at 10 ns. The benches now simulate the routed netlist, with its clock tree and hold buffers. At the default ``reltol`` it failed all three wake-ups of ``gatewake`` at tt as well (``en_buf`` 18, 14 and 6 cycles after ``en_bias``, ``signoff sim signoff/bruinputmux.toml gatewake --corner tt``, 7.4 minutes), and at ``reltol=1e-4`` it passed all three (18.6 minutes), so the option stays.
