@@ -422,6 +422,22 @@ def noise_source(sigma, end, seed, phase=0.0):
     return f"vnoise noise 0 {pwl(points)}"
 
 
+def sampled_record(end, name):
+    """Control lines of a model run whose out is linearised onto the clock grid and written to name."""
+    return [
+        ".control",
+        "save out",
+        f"tran {CLOCK:.6e} {end:.6e} 0 5n",
+        "linearize out",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name} v(out)",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
 def change_deck(params, vdd):
     """Full-range change of the model both ways, as the settle bench: channel 0 to 1 and back."""
     schedule = Schedule([0, 1, 0], [16, 56])

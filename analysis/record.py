@@ -57,16 +57,7 @@ def record_deck(params, vdd, order, levels, edges, seed):
         schedule.sources(vdd, CHANNELS),
         channel.noise_source(params["noise"], end, seed, channel.CLOCK / 4),
         ".options method=gear",
-        ".control",
-        "save out",
-        f"tran {channel.CLOCK:.6e} {end:.6e} 0 5n",
-        "linearize out",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata record.txt v(out)",
-        ".endc",
-        ".end",
-        "",
+        *channel.sampled_record(end, "record.txt"),
     ])
 
 

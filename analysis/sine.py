@@ -28,16 +28,7 @@ def sine_deck(params, vdd, sigma, seed):
         channel.Schedule([0], []).sources(vdd, 1),
         channel.noise_source(sigma, end, seed, phase),
         ".options method=gear reltol=1e-6 vntol=1e-9",
-        ".control",
-        "save out",
-        f"tran {channel.CLOCK:.6e} {end:.6e} 0 5n",
-        "linearize out",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata sine.txt v(out)",
-        ".endc",
-        ".end",
-        "",
+        *channel.sampled_record(end, "sine.txt"),
     ])
 
 
