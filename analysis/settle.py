@@ -6,7 +6,7 @@ from analysis.measure import MeasureError, crossings, figure, read_wrdata, settl
 TOLERANCE = 0.24e-3
 FINAL_DELAY = 2e-6
 BEFORE_CONNECT = 0.5e-9
-COLUMNS = ["v(out)", "v(sw0)", "v(sw1)", "v(ready)", "v(xdut.muxo)", "v(vpre)"]
+COLUMNS = ["v(out)", "v(sw0)", "v(sw1)", "v(ready)", "v(xdut.muxo)", "v(vpre)", "v(clk)", "v(pre)"]
 
 
 def connects(time, columns, threshold):

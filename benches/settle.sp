@@ -27,8 +27,8 @@ vtrack_top track_top 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save out sw0 sw1 ready xdut.muxo vpre
+save out sw0 sw1 ready xdut.muxo vpre clk pre
 tran 0.2n 9.8u
-wrdata settle.txt v(out) v(sw0) v(sw1) v(ready) v(xdut.muxo) v(vpre)
+wrdata settle.txt v(out) v(sw0) v(sw1) v(ready) v(xdut.muxo) v(vpre) v(clk) v(pre)
 .endc
 .end

@@ -218,8 +218,10 @@ def settle_record(path, up_error, down_error, precharge_up, precharge_down):
     muxo[(time > 5.0e-6) & (time < 5.2e-6)] += precharge_up
     muxo[(time > 7.4e-6) & (time < 7.6e-6)] += precharge_down
     with open(path / "settle.txt", "w") as handle:
-        handle.write("time v(out) v(sw0) v(sw1) v(ready) v(xdut.muxo) v(vpre)\n")
-        for row in zip(time, out, sw0, sw1, ready, muxo, np.full_like(time, 0.5)):
+        handle.write("time v(out) v(sw0) v(sw1) v(ready) v(xdut.muxo) v(vpre) v(clk) v(pre)\n")
+        clock = np.where((time % 62.5e-9) > 31.25e-9, 1.8, 0.0)
+        pre = np.where(((time > 5.03e-6) & (time < 5.1e-6)) | ((time > 7.43e-6) & (time < 7.5e-6)), 1.8, 0.0)
+        for row in zip(time, out, sw0, sw1, ready, muxo, np.full_like(time, 0.5), clock, pre):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 

@@ -149,20 +149,22 @@ def plot_timing(root, path):
     connect = settle.connects(time, columns, threshold)["up"]
     window = (time > connect - 250e-9) & (time < connect + 450e-9)
     since = (time[window] - connect) * 1e9
-    figure, axes = plt.subplots(5, 1, figsize=(6.4, 4.8), sharex=True,
-                                gridspec_kw={"height_ratios": [1, 1, 1, 2.5, 2.5]})
-    for row, name in enumerate(("v(sw0)", "v(sw1)", "v(ready)")):
+    logic = ("v(clk)", "v(sw0)", "v(pre)", "v(sw1)", "v(ready)")
+    figure, axes = plt.subplots(len(logic) + 2, 1, figsize=(6.4, 5.6), sharex=True,
+                                gridspec_kw={"height_ratios": [1] * len(logic) + [2.5, 2.5]})
+    for row, name in enumerate(logic):
         axes[row].plot(since, columns[name][window], color="black")
         axes[row].set_ylabel(name[2:-1], rotation=0, ha="right", va="center")
         axes[row].set_yticks([])
-    axes[3].plot(since, columns["v(xdut.muxo)"][window], color="tab:blue", label="muxo")
-    axes[3].plot(since, columns["v(vpre)"][window], color="tab:gray", linestyle=":", label="vpre")
-    axes[3].set_ylabel("V")
-    axes[3].legend(fontsize=8, loc="lower right")
-    axes[4].plot(since, columns["v(out)"][window], color="tab:red", label="out")
-    axes[4].set_ylabel("V")
-    axes[4].legend(fontsize=8, loc="lower right")
-    axes[4].set_xlabel("time from connect (ns), channel 0 at 0.25 V to channel 1 at 0.75 V, tt")
+    analog = len(logic)
+    axes[analog].plot(since, columns["v(xdut.muxo)"][window], color="tab:blue", label="muxo")
+    axes[analog].plot(since, columns["v(vpre)"][window], color="tab:gray", linestyle=":", label="vpre")
+    axes[analog].set_ylabel("V")
+    axes[analog].legend(fontsize=8, loc="lower right")
+    axes[analog + 1].plot(since, columns["v(out)"][window], color="tab:red", label="out")
+    axes[analog + 1].set_ylabel("V")
+    axes[analog + 1].legend(fontsize=8, loc="lower right")
+    axes[analog + 1].set_xlabel("time from connect (ns), channel 0 at 0.25 V to channel 1 at 0.75 V, tt")
     for row in axes:
         row.axvline(0, color="black", linewidth=0.6, linestyle=":")
         row.axvline(250, color="black", linewidth=0.6, linestyle=":")
