@@ -25,7 +25,7 @@ rpre pre_src vpre 1k
 cpre vpre 0 10p
 
 xdut in0 in1 in2 in3 in4 in5 in6 in7 vpre out sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 pre en_bias en_buf
-+ vdd 0 bruinputmux
++ fast vdd 0 bruinputmux
 
 * adc sampler, bottom-plate as in the adc, on its own supply
 * the bottom-plate switch opens at the fall of track and the top-plate switch after it at the

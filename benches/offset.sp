@@ -6,7 +6,7 @@ vbias ibias ibias_cell 0
 
 vin source 0 0.5
 rsource source inp 10k
-xbuf inp out out ibias en vdd 0 bruinputmux_buffer
+xbuf inp out out ibias en 0 vdd 0 bruinputmux_buffer
 xswitch out sample en vdd 0 bruinputmux_tgate
 xsample sample 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 

@@ -6,7 +6,7 @@ vbias ibias ibias_cell 0
 
 vin source 0 0.5
 rsource source inp 10k
-xbuf inp fb out ibias en vdd 0 bruinputmux_buffer
+xbuf inp fb out ibias en 0 vdd 0 bruinputmux_buffer
 
 * loop broken between out and inn
 vinj fb out dc 0 ac 1

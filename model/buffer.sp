@@ -9,7 +9,7 @@ xbiasloop ibiasloop en vdd 0 bruinputmux_bias
 vbiasloop ibufloop ibiasloop 0
 vsourceloop sourceloop 0 0.5
 rsourceloop sourceloop inloop 10k
-xbufloop inloop fbloop outloop ibufloop en vdd 0 bruinputmux_buffer
+xbufloop inloop fbloop outloop ibufloop en 0 vdd 0 bruinputmux_buffer
 vinj fbloop outloop dc 0 ac 1
 iinj 0 outloop dc 0 ac 0
 xswitchloop outloop sampleloop en vdd 0 bruinputmux_tgate
@@ -19,7 +19,7 @@ xsampleloop sampleloop 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 xbiasfollow ibiasfollow en vdd 0 bruinputmux_bias
 vbiasfollow ibuffollow ibiasfollow 0
 vinfollow infollow 0 dc 0.5 ac 0
-xbuffollow infollow outfollow outfollow ibuffollow en vdd 0 bruinputmux_buffer
+xbuffollow infollow outfollow outfollow ibuffollow en 0 vdd 0 bruinputmux_buffer
 xswitchfollow outfollow samplefollow en vdd 0 bruinputmux_tgate
 xsamplefollow samplefollow 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
@@ -27,7 +27,7 @@ xsamplefollow samplefollow 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 xbiasheld ibiasheld en vdd 0 bruinputmux_bias
 vbiasheld ibufheld ibiasheld 0
 vinheld inheld 0 dc 0.5 ac 0
-xbufheld inheld innheld outheld ibufheld en vdd 0 bruinputmux_buffer
+xbufheld inheld innheld outheld ibufheld en 0 vdd 0 bruinputmux_buffer
 rheld outheld lowpass 1g
 cheld lowpass 0 1
 eheld innheld 0 lowpass 0 1

@@ -8,7 +8,7 @@ xbias ibiascell en vdd 0 bruinputmux_bias
 vbias ibias ibiascell 0
 vin in 0 pwl(0 0.49 200n 0.49 200.2n 0.51 1200n 0.51 1200.2n 0.25 2200n 0.25 2200.2n 0.75
 + 3200n 0.75 3200.2n 0.25)
-xbuf in out out ibias en vdd 0 bruinputmux_buffer
+xbuf in out out ibias en 0 vdd 0 bruinputmux_buffer
 xswitch out sample en vdd 0 bruinputmux_tgate
 xsample sample 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 

@@ -9,6 +9,7 @@ C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -200 80 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=ibias}
 C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=en}
+C {devices/ipin.sym} -200 1450 0 0 {name=p8 lab=fast}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MREF L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -253,3 +254,87 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1860 0 0 {name=CF4 model=cap_mim_m3_1 W=19
 C {devices/lab_pin.sym} 740 1830 0 1 {name=l165 lab=vbp}
 C {devices/lab_pin.sym} 740 1890 0 1 {name=l166 lab=vdd}
 T {bias filter unit} 700 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1450 0 0 {name=MFBYP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1420 0 1 {name=lf1 lab=vbp}
+C {devices/lab_pin.sym} 2360 1480 0 1 {name=lf2 lab=ibias}
+C {devices/lab_pin.sym} 2320 1450 0 0 {name=lf3 lab=fast}
+C {devices/lab_pin.sym} 2360 1450 0 1 {name=lf4 lab=vss}
+T {shorts rf while fast} 2300 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 1450 0 0 {name=MFKBP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2680 1420 0 1 {name=lf5 lab=vbp}
+C {devices/lab_pin.sym} 2680 1480 0 1 {name=lf6 lab=fs_kick}
+C {devices/lab_pin.sym} 2640 1450 0 0 {name=lf7 lab=vcn}
+C {devices/lab_pin.sym} 2680 1450 0 1 {name=lf8 lab=vdd}
+T {pulls vbp down until vcn rises, lvt for ss_cold} 2620 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 1450 0 0 {name=MFKBPS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1420 0 1 {name=lf9 lab=fs_kick}
+C {devices/lab_pin.sym} 3000 1480 0 1 {name=lf10 lab=vss}
+C {devices/lab_pin.sym} 2960 1450 0 0 {name=lf11 lab=fast}
+C {devices/lab_pin.sym} 3000 1450 0 1 {name=lf12 lab=vss}
+T {kick switch} 2940 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 1450 0 0 {name=MFSRC L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 1420 0 1 {name=lf13 lab=vdd}
+C {devices/lab_pin.sym} 3320 1480 0 1 {name=lf14 lab=vcn}
+C {devices/lab_pin.sym} 3280 1450 0 0 {name=lf15 lab=fs_gate}
+C {devices/lab_pin.sym} 3320 1450 0 1 {name=lf16 lab=vdd}
+T {4x msrcc} 3260 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 1450 0 0 {name=MFGATE L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3640 1420 0 1 {name=lf17 lab=vbp}
+C {devices/lab_pin.sym} 3640 1480 0 1 {name=lf18 lab=fs_gate}
+C {devices/lab_pin.sym} 3600 1450 0 0 {name=lf19 lab=fast}
+C {devices/lab_pin.sym} 3640 1450 0 1 {name=lf20 lab=vss}
+T {ties mfsrc gate to vbp while fast} 3580 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3940 1450 0 0 {name=MFGOFF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3960 1420 0 1 {name=lf21 lab=vdd}
+C {devices/lab_pin.sym} 3960 1480 0 1 {name=lf22 lab=fs_gate}
+C {devices/lab_pin.sym} 3920 1450 0 0 {name=lf23 lab=fast}
+C {devices/lab_pin.sym} 3960 1450 0 1 {name=lf24 lab=vdd}
+T {holds mfsrc off, its charge stays out of vbp} 3900 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 1450 0 0 {name=MFCN L=5 W=5.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4280 1420 0 1 {name=lf25 lab=vcn}
+C {devices/lab_pin.sym} 4280 1480 0 1 {name=lf26 lab=fs_cn}
+C {devices/lab_pin.sym} 4240 1450 0 0 {name=lf27 lab=vcn}
+C {devices/lab_pin.sym} 4280 1450 0 1 {name=lf28 lab=vss}
+T {4x mcn, takes what mfsrc adds} 4220 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4580 1450 0 0 {name=MFCNS L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4600 1420 0 1 {name=lf29 lab=fs_cn}
+C {devices/lab_pin.sym} 4600 1480 0 1 {name=lf30 lab=vss}
+C {devices/lab_pin.sym} 4560 1450 0 0 {name=lf31 lab=fast}
+C {devices/lab_pin.sym} 4600 1450 0 1 {name=lf32 lab=vss}
+T {wide, 1 mv drop under mfcn} 4540 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 1620 0 0 {name=MFKCP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1590 0 1 {name=lf33 lab=vcp}
+C {devices/lab_pin.sym} 2360 1650 0 1 {name=lf34 lab=fs_cp}
+C {devices/lab_pin.sym} 2320 1620 0 0 {name=lf35 lab=vcn}
+C {devices/lab_pin.sym} 2360 1620 0 1 {name=lf36 lab=vdd}
+T {pulls vcp down until vcn rises} 2300 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 1620 0 0 {name=MFSNK L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 1590 0 1 {name=lf37 lab=vcp}
+C {devices/lab_pin.sym} 2680 1650 0 1 {name=lf38 lab=fs_cp}
+C {devices/lab_pin.sym} 2640 1620 0 0 {name=lf39 lab=vbn}
+C {devices/lab_pin.sym} 2680 1620 0 1 {name=lf40 lab=vss}
+T {copy of msrcp} 2620 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 1620 0 0 {name=MFSNKS L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1590 0 1 {name=lf41 lab=fs_cp}
+C {devices/lab_pin.sym} 3000 1650 0 1 {name=lf42 lab=vss}
+C {devices/lab_pin.sym} 2960 1620 0 0 {name=lf43 lab=fast}
+C {devices/lab_pin.sym} 3000 1620 0 1 {name=lf44 lab=vss}
+T {switch of mfsnk and mfkcp, wide so mfsnk matches} 2940 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1620 0 0 {name=MFCPT L=8 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 1590 0 1 {name=lf45 lab=vdd}
+C {devices/lab_pin.sym} 3320 1650 0 1 {name=lf46 lab=fs_cpx}
+C {devices/lab_pin.sym} 3280 1620 0 0 {name=lf47 lab=vcp}
+C {devices/lab_pin.sym} 3320 1620 0 1 {name=lf48 lab=vdd}
+T {copy of mcpt} 3260 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3620 1620 0 0 {name=MFCP L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3640 1590 0 1 {name=lf49 lab=fs_cpx}
+C {devices/lab_pin.sym} 3640 1650 0 1 {name=lf50 lab=fs_cpd}
+C {devices/lab_pin.sym} 3600 1620 0 0 {name=lf51 lab=vcp}
+C {devices/lab_pin.sym} 3640 1620 0 1 {name=lf52 lab=vdd}
+T {copy of mcp} 3580 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3940 1620 0 0 {name=MFCPS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3960 1590 0 1 {name=lf53 lab=vcp}
+C {devices/lab_pin.sym} 3960 1650 0 1 {name=lf54 lab=fs_cpd}
+C {devices/lab_pin.sym} 3920 1620 0 0 {name=lf55 lab=fast}
+C {devices/lab_pin.sym} 3960 1620 0 1 {name=lf56 lab=vss}
+T {replica stack switch} 3900 1670 0 0 0.2 0.2 {}
