@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 VENV := build/venv
 PULSE_LOG := build/signoff/bruinputmux.sim.pulse/spec/pulse/tt/post.log
-SEQUENCER_PORTS := clk rst_n pd sel[2] sel[1] sel[0] sw[7] sw[6] sw[5] sw[4] sw[3] sw[2] sw[1] sw[0] pre en_bias en_buf ready
+SEQUENCER_PORTS := clk rst_n pd sel[2] sel[1] sel[0] sw[7] sw[6] sw[5] sw[4] sw[3] sw[2] sw[1] sw[0] pre en_bias en_buf fast ready
 ROUTED_DIR := build/routed
 ROUTED_NETLIST := $(ROUTED_DIR)/results/sky130hd/sequencer/base/6_final.v
 STDCELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -142,8 +142,14 @@ SEQUENCER_BENCH := rtl/clock_gate.sv rtl/sequencer.sv tests/sequencer_model.sv t
 SEQUENCER_RESET := rtl/clock_gate.sv rtl/sequencer.sv tests/sequencer_reset.sv
 SEED ?=
 
+# the second image has a bias wait shorter than the buffer wait, and a fast start longer than the
+# bias wait, so that a counter sized from one wait alone is caught
+SHORT_BIAS := -Psequencer_bench.BIAS_WAIT=5 -Psequencer_bench.BUFFER_WAIT=40 -Psequencer_bench.FAST_WAIT=33
+
 sequencer-bench: | build
 	iverilog -g2012 -o build/sequencer_bench.vvp $(SEQUENCER_BENCH)
+	iverilog -g2012 $(SHORT_BIAS) -o build/sequencer_bench_short_bias.vvp $(SEQUENCER_BENCH)
 	iverilog -g2012 -o build/sequencer_reset.vvp $(SEQUENCER_RESET)
 	vvp -n build/sequencer_bench.vvp $(if $(SEED),+seed=$(SEED))
+	vvp -n build/sequencer_bench_short_bias.vvp $(if $(SEED),+seed=$(SEED))
 	vvp -n build/sequencer_reset.vvp

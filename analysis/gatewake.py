@@ -6,13 +6,15 @@ import numpy as np
 from analysis.measure import MeasureError, crossings, figure, read_wrdata, value_at
 
 OFFSETS_PS = (-10, 0, 10)
-BIAS_WAIT = 32
-BUFFER_WAIT = 32
+BIAS_WAIT = 14
+BUFFER_WAIT = 22
+FAST_WAIT = 9
 SETTLE_WAIT = 4
 CHANNELS = 8
 SWITCHES = [f"v(sw{channel})" for channel in range(CHANNELS)]
-COLUMNS = ["v(clk)", "v(pd)", "v(sel0)", "v(sel1)", "v(sel2)"] + SWITCHES + ["v(pre)", "v(en_bias)", "v(en_buf)", "v(ready)"]
-OUTPUTS = SWITCHES + ["v(pre)", "v(en_bias)", "v(en_buf)", "v(ready)"]
+CONTROLS = ["v(pre)", "v(en_bias)", "v(en_buf)", "v(fast)", "v(ready)"]
+COLUMNS = ["v(clk)", "v(pd)", "v(sel0)", "v(sel1)", "v(sel2)"] + SWITCHES + CONTROLS
+OUTPUTS = SWITCHES + CONTROLS
 LOW = 0.1
 HIGH = 0.9
 OFFSET_TOLERANCE = 2e-12
@@ -84,6 +86,7 @@ def check_wake(time, columns, edges, vdd, release, stop):
     channel = sum(1 << bit for bit in range(3) if value_at(time, columns[f"v(sel{bit})"], release) > vdd / 2)
     expected = {name: [True] for name in ("v(en_bias)", "v(en_buf)", "v(ready)")}
     expected["v(pre)"] = [True, False]
+    expected["v(fast)"] = [True, False]
     for index, name in enumerate(SWITCHES):
         expected[name] = [True] if index == channel else []
     for name, directions in expected.items():
@@ -100,6 +103,8 @@ def check_wake(time, columns, edges, vdd, release, stop):
 
     bias = half_cycle("v(en_bias)", 0, True)
     buffer = half_cycle("v(en_buf)", 0, True)
+    fast_on = half_cycle("v(fast)", 0, True)
+    fast_off = half_cycle("v(fast)", 1, True)
     pre_on = half_cycle("v(pre)", 0, False)
     pre_off = half_cycle("v(pre)", 1, False)
     connect = half_cycle(SWITCHES[channel], 0, True)
@@ -111,6 +116,8 @@ def check_wake(time, columns, edges, vdd, release, stop):
     steps = [
         ("en_bias after the clock edge nearest the release", latency, (2, 3)),
         ("en_buf after en_bias", (buffer - bias) / 2, (BIAS_WAIT,)),
+        ("fast after en_buf", (fast_on - buffer) / 2, (0,)),
+        ("fast falling after en_buf", (fast_off - buffer) / 2, (FAST_WAIT,)),
         ("pre after en_buf", (pre_on - buffer) / 2, (0.5,)),
         ("pre falling after en_buf", (pre_off - buffer) / 2, (BUFFER_WAIT + 1.5,)),
         ("connect after pre falls", (connect - pre_off) / 2, (0.5,)),

@@ -5,7 +5,7 @@ supply current, connected and in power-down with the clock stopped and running
 
 * routed sequencer on its own supply, driving the macro directly
 vdd_logic vdd_logic 0 {vdd}
-xsequencer clk rst_n pd sel2 sel1 sel0 sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 pre en_bias en_buf ready
+xsequencer clk rst_n pd sel2 sel1 sel0 sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 pre en_bias en_buf fast ready
 + vdd_logic 0 bruinputmux_sequencer
 
 * at the default reltol the wake-up counter skipped in gate-level runs, on the synthesised netlist

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int BIAS_WAIT = 32,
-    // the buffer's filtered bias lines need about 2 us after its enable at ss_cold
-    parameter int BUFFER_WAIT = 32,
+    parameter int BIAS_WAIT = 14,
+    parameter int BUFFER_WAIT = 22,
+    parameter int FAST_WAIT = 9,
     parameter int SETTLE_WAIT = 4
 ) (
     input  logic       clk,
@@ -14,6 +14,7 @@ module sequencer #(
     output logic       pre,
     output logic       en_bias,
     output logic       en_buf,
+    output logic       fast,
     output logic       ready
 );
 
@@ -27,7 +28,18 @@ module sequencer #(
         CONNECTED
     } state_t;
 
-    localparam int COUNT_BITS = $clog2(BIAS_WAIT + 1);
+    // one counter serves every wait, so it is sized from the longest
+    localparam int LONGEST_WAIT = BIAS_WAIT > BUFFER_WAIT
+        ? (BIAS_WAIT > SETTLE_WAIT ? BIAS_WAIT : SETTLE_WAIT)
+        : (BUFFER_WAIT > SETTLE_WAIT ? BUFFER_WAIT : SETTLE_WAIT);
+    localparam int COUNT_BITS = $clog2(LONGEST_WAIT + 1);
+    localparam int COUNT_LIMIT = 1 << COUNT_BITS;
+
+    // waits that the counter cannot hold, or a fast start longer than its wait
+    if (BIAS_WAIT < 1 || BIAS_WAIT > COUNT_LIMIT) $error("BIAS_WAIT does not fit the wait counter");
+    if (BUFFER_WAIT < 1 || BUFFER_WAIT > COUNT_LIMIT) $error("BUFFER_WAIT does not fit the wait counter");
+    if (SETTLE_WAIT < 1 || SETTLE_WAIT > COUNT_LIMIT) $error("SETTLE_WAIT does not fit the wait counter");
+    if (FAST_WAIT < 1 || FAST_WAIT > BUFFER_WAIT) $error("FAST_WAIT must lie within the buffer wait");
 
     // pd and reset act asynchronously and only ever open switches
     logic sleep;
@@ -70,12 +82,14 @@ module sequencer #(
             sw      <= '0;
             en_bias <= 1'b0;
             en_buf  <= 1'b0;
+            fast    <= 1'b0;
         end else if (!awake) begin
             state   <= WAKE_SYNC;
             count   <= '0;
             sw      <= '0;
             en_bias <= 1'b0;
             en_buf  <= 1'b0;
+            fast    <= 1'b0;
         end else begin
             case (state)
                 WAKE_SYNC: begin
@@ -88,13 +102,16 @@ module sequencer #(
                     count <= count + 1'b1;
                     if (count == COUNT_BITS'(BIAS_WAIT - 1)) begin
                         en_buf <= 1'b1;
+                        fast   <= 1'b1;
                         count  <= '0;
                         state  <= WAKE_BUFFER;
                     end
                 end
 
+                // the buffer's bias lines start fast for the first FAST_WAIT cycles
                 WAKE_BUFFER: begin
                     count <= count + 1'b1;
+                    if (count == COUNT_BITS'(FAST_WAIT - 1)) fast <= 1'b0;
                     if (count == COUNT_BITS'(BUFFER_WAIT - 1)) state <= BREAK;
                 end
 

@@ -3,11 +3,11 @@
 // d_cosim wants one input and one output vector
 module sequencer_cosim (
     input  logic [5:0]  controls,
-    output logic [11:0] drives
+    output logic [12:0] drives
 );
 
     logic [7:0] sw;
-    logic       pre, en_bias, en_buf, ready;
+    logic       pre, en_bias, en_buf, fast, ready;
 
     sequencer core (
         .clk    (controls[5]),
@@ -18,9 +18,10 @@ module sequencer_cosim (
         .pre    (pre),
         .en_bias(en_bias),
         .en_buf (en_buf),
+        .fast   (fast),
         .ready  (ready)
     );
 
-    assign drives = {sw, pre, en_bias, en_buf, ready};
+    assign drives = {sw, pre, en_bias, en_buf, fast, ready};
 
 endmodule

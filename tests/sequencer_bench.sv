@@ -1,6 +1,12 @@
 `timescale 1ns / 1ps
 
-module sequencer_bench;
+module sequencer_bench #(
+    // waits of the timing table, in cycles; a second run overrides them
+    parameter int BIAS_WAIT = 14,
+    parameter int BUFFER_WAIT = 22,
+    parameter int FAST_WAIT = 9,
+    parameter int SETTLE_WAIT = 4
+);
 
     localparam realtime HALF = 31.25;
     localparam realtime EARLY = 0.05;
@@ -8,10 +14,6 @@ module sequencer_bench;
     // changes in the same time step as clk
     localparam realtime MARGIN = 0.1;
 
-    // waits of the timing table, in cycles
-    localparam int BIAS_WAIT = 32;
-    localparam int BUFFER_WAIT = 32;
-    localparam int SETTLE_WAIT = 4;
     localparam int WAKE_LIMIT = 3 + BIAS_WAIT + BUFFER_WAIT + 2 + SETTLE_WAIT + 8;
     localparam int CHANGE_LIMIT = 2 + SETTLE_WAIT + 4;
     localparam int RANDOM_SLOTS = 60000;
@@ -30,9 +32,15 @@ module sequencer_bench;
     logic       pre, model_pre;
     logic       en_bias, model_en_bias;
     logic       en_buf, model_en_buf;
+    logic       fast, model_fast;
     logic       ready, model_ready;
 
-    sequencer dut (
+    sequencer #(
+        .BIAS_WAIT  (BIAS_WAIT),
+        .BUFFER_WAIT(BUFFER_WAIT),
+        .FAST_WAIT  (FAST_WAIT),
+        .SETTLE_WAIT(SETTLE_WAIT)
+    ) dut (
         .clk    (clk),
         .rst_n  (rst_n),
         .pd     (pd),
@@ -41,12 +49,14 @@ module sequencer_bench;
         .pre    (pre),
         .en_bias(en_bias),
         .en_buf (en_buf),
+        .fast   (fast),
         .ready  (ready)
     );
 
     sequencer_model #(
         .BIAS_WAIT  (BIAS_WAIT),
         .BUFFER_WAIT(BUFFER_WAIT),
+        .FAST_WAIT  (FAST_WAIT),
         .SETTLE_WAIT(SETTLE_WAIT)
     ) model (
         .clk    (clk),
@@ -57,6 +67,7 @@ module sequencer_bench;
         .pre    (model_pre),
         .en_bias(model_en_bias),
         .en_buf (model_en_buf),
+        .fast   (model_fast),
         .ready  (model_ready)
     );
 
@@ -106,12 +117,13 @@ module sequencer_bench;
     // comparison with the model
     task automatic compare(input string when);
         if (!checking) return;
-        comparisons += 5;
+        comparisons += 6;
         if (sw !== model_sw) failure($sformatf("%s: sw %b, model %b", when, sw, model_sw));
         if (pre !== model_pre) failure($sformatf("%s: pre %b, model %b", when, pre, model_pre));
         if (en_bias !== model_en_bias)
             failure($sformatf("%s: en_bias %b, model %b", when, en_bias, model_en_bias));
         if (en_buf !== model_en_buf) failure($sformatf("%s: en_buf %b, model %b", when, en_buf, model_en_buf));
+        if (fast !== model_fast) failure($sformatf("%s: fast %b, model %b", when, fast, model_fast));
         if (ready !== model_ready) failure($sformatf("%s: ready %b, model %b", when, ready, model_ready));
     endtask
 
@@ -130,14 +142,20 @@ module sequencer_bench;
         end
     end
 
+    // the fast start only ever runs with the buffer enabled
+    always @(fast or en_buf) begin
+        #0.01;
+        if (checking) require(!fast || en_buf, "fast high with en_buf low");
+    end
+
     logic asleep;
     assign asleep = pd | ~rst_n;
 
     always @(posedge asleep) begin
         #0.02;
         if (checking)
-            require(sw === '0 && pre === 1'b0 && en_bias === 1'b0 && en_buf === 1'b0 && ready === 1'b0,
-                    "power-down left an output on");
+            require(sw === '0 && pre === 1'b0 && en_bias === 1'b0 && en_buf === 1'b0 && fast === 1'b0
+                    && ready === 1'b0, "power-down left an output on");
     end
 
     // stimulus timing
@@ -379,7 +397,7 @@ module sequencer_bench;
         at(10);
         pd = 1'b1;
         next();
-        require(sw === '0 && !pre && !en_buf && !en_bias && !ready, "power-down with the clock stopped");
+        require(sw === '0 && !pre && !en_buf && !fast && !en_bias && !ready, "power-down with the clock stopped");
         next(4);
         at(20);
         pd = 1'b0;
@@ -588,8 +606,9 @@ module sequencer_bench;
         require(model.connects >= MIN_CONNECTS, $sformatf("only %0d connects", model.connects));
         require(model.superseded >= MIN_SUPERSEDED, $sformatf("only %0d superseded requests", model.superseded));
         require(sleeps >= MIN_SLEEPS, $sformatf("only %0d random power-downs", sleeps));
-        $display("sequencer bench: seed %0d, %0d cases, %0d connects (%0d superseded), %0d random power-downs (%0d with the clock stopped), %0d short pd pulses, %0d comparisons",
-                 first_seed, cases, model.connects, model.superseded, sleeps, stops, pulses, comparisons);
+        $display("sequencer bench: waits %0d, %0d (fast %0d) and %0d cycles, seed %0d, %0d cases, %0d connects (%0d superseded), %0d random power-downs (%0d with the clock stopped), %0d short pd pulses, %0d comparisons",
+                 BIAS_WAIT, BUFFER_WAIT, FAST_WAIT, SETTLE_WAIT, first_seed, cases, model.connects, model.superseded, sleeps,
+                 stops, pulses, comparisons);
         $display("failures = %0d", failures);
         $finish;
     end

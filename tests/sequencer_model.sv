@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 module sequencer_model #(
-    parameter int BIAS_WAIT = 32,
-    parameter int BUFFER_WAIT = 32,
+    parameter int BIAS_WAIT = 14,
+    parameter int BUFFER_WAIT = 22,
+    parameter int FAST_WAIT = 9,
     parameter int SETTLE_WAIT = 4
 ) (
     input  logic       clk,
@@ -13,6 +14,7 @@ module sequencer_model #(
     output logic       pre,
     output logic       en_bias,
     output logic       en_buf,
+    output logic       fast,
     output logic       ready
 );
 
@@ -21,6 +23,7 @@ module sequencer_model #(
     // behind them, so en_bias rises on the third edge.
     localparam int BIAS_EDGE = 3;
     localparam int BUFFER_EDGE = BIAS_EDGE + BIAS_WAIT;
+    localparam int FAST_END_EDGE = BUFFER_EDGE + FAST_WAIT;
     localparam int FIRST_BREAK = BUFFER_EDGE + BUFFER_WAIT;
     localparam int NONE = -1;
 
@@ -44,6 +47,7 @@ module sequencer_model #(
         pre          = 1'b0;
         en_bias      = 1'b0;
         en_buf       = 1'b0;
+        fast         = 1'b0;
     endtask
 
     initial begin
@@ -59,7 +63,11 @@ module sequencer_model #(
         if (!asleep) begin
             edges++;
             if (edges == BIAS_EDGE) en_bias = 1'b1;
-            if (edges == BUFFER_EDGE) en_buf = 1'b1;
+            if (edges == BUFFER_EDGE) begin
+                en_buf = 1'b1;
+                fast   = 1'b1;
+            end
+            if (edges == FAST_END_EDGE) fast = 1'b0;
 
             if (edges == FIRST_BREAK) begin
                 break_edge = edges;

@@ -17,7 +17,7 @@ module sequencer_reset;
     bit   [UNITS-1:0] done = '0;
     logic [2:0]       sel[UNITS];
     logic [7:0]       sw[UNITS];
-    logic [UNITS-1:0] pre, en_bias, en_buf, ready;
+    logic [UNITS-1:0] pre, en_bias, en_buf, fast, ready;
 
     for (genvar unit = 0; unit < UNITS; unit++) begin : units
         sequencer dut (
@@ -29,6 +29,7 @@ module sequencer_reset;
             .pre    (pre[unit]),
             .en_bias(en_bias[unit]),
             .en_buf (en_buf[unit]),
+            .fast   (fast[unit]),
             .ready  (ready[unit])
         );
     end
@@ -51,10 +52,10 @@ module sequencer_reset;
         if (!armed[unit]) return;
         checks++;
         unknown = $isunknown(sw[unit]) + $isunknown(pre[unit]) + $isunknown(en_bias[unit])
-            + $isunknown(en_buf[unit]) + $isunknown(ready[unit]);
+            + $isunknown(en_buf[unit]) + $isunknown(fast[unit]) + $isunknown(ready[unit]);
         if (unknown > 0 && unknown_outputs < MESSAGE_LIMIT)
-            $display("FAIL %0.3f ns unit %0d %s: sw %b pre %b en_bias %b en_buf %b ready %b", $realtime, unit,
-                     when, sw[unit], pre[unit], en_bias[unit], en_buf[unit], ready[unit]);
+            $display("FAIL %0.3f ns unit %0d %s: sw %b pre %b en_bias %b en_buf %b fast %b ready %b", $realtime, unit,
+                     when, sw[unit], pre[unit], en_bias[unit], en_buf[unit], fast[unit], ready[unit]);
         unknown_outputs += unknown;
     endtask
 

@@ -4,12 +4,17 @@ module sequencer_tb;
 
     localparam real PERIOD = 62.5;
 
+    // waits of the timing table, in cycles
+    localparam int BIAS_WAIT = 14;
+    localparam int BUFFER_WAIT = 22;
+    localparam int FAST_WAIT = 9;
+
     logic       clk = 0;
     logic       rst_n = 1;
     logic       pd = 0;
     logic [2:0] sel = 0;
     logic [7:0] sw;
-    logic       pre, en_bias, en_buf, ready;
+    logic       pre, en_bias, en_buf, fast, ready;
     int         errors = 0;
 
     sequencer dut (.*);
@@ -31,8 +36,18 @@ module sequencer_tb;
 
     realtime edge_n;
     realtime buffer_on;
+    realtime fast_on;
+    realtime fast_off;
 
     always @(posedge en_buf) buffer_on = $realtime;
+    always @(posedge fast) fast_on = $realtime;
+    always @(negedge fast) fast_off = $realtime;
+
+    // the fast start only runs within the buffer's wait
+    always @(fast or en_buf) begin
+        #1;
+        check(!fast || en_buf, "fast high with the buffer disabled");
+    end
 
     function automatic bit near(input realtime when, input realtime expected);
         return when > expected - 1.0 && when < expected + 1.0;
@@ -45,24 +60,30 @@ module sequencer_tb;
         wait (pre);
         pre_on = $realtime;
         check(en_buf && near(pre_on, buffer_on + PERIOD / 2), "precharge half a cycle after the buffer enable");
+        check(near(fast_on, buffer_on), "fast start with the buffer enable");
         wait (!pre);
         pre_off = $realtime;
+        check(near(fast_off, buffer_on + FAST_WAIT * PERIOD), "fast start ends FAST_WAIT cycles after the buffer enable");
         check(sw == 0, "a switch closed during the wake-up precharge");
-        check(near(pre_off, buffer_on + (dut.BUFFER_WAIT + 1.5) * PERIOD), "wake-up precharge until n + 1.5 of the first change");
+        check(near(pre_off, buffer_on + (BUFFER_WAIT + 1.5) * PERIOD), "wake-up precharge until n + 1.5 of the first change");
         wait (sw != 0);
         connect = $realtime;
         check(near(connect, pre_off + PERIOD / 2), "first connect half a cycle after the precharge");
     endtask
 
     initial begin
+        check(dut.BIAS_WAIT == BIAS_WAIT && dut.BUFFER_WAIT == BUFFER_WAIT && dut.FAST_WAIT == FAST_WAIT,
+              "the sequencer's waits differ from the timing table");
         #5 rst_n = 0;
         repeat (2) @(posedge clk);
         #10 rst_n = 1;
 
         wait (en_bias);
-        check(!en_buf && sw == 0, "buffer or switch on with the bias");
-        repeat (32) @(posedge clk);
-        #1 check(en_buf, "buffer enabled 32 cycles after the bias");
+        check(!en_buf && !fast && sw == 0, "buffer or switch on with the bias");
+        repeat (BIAS_WAIT - 1) @(posedge clk);
+        #1 check(!en_buf, "buffer enabled before BIAS_WAIT cycles");
+        @(posedge clk);
+        #1 check(en_buf && fast, "buffer and its fast start enabled BIAS_WAIT cycles after the bias");
         check(!pre, "precharge on before the buffer");
         check_wake_precharge();
         wait (ready);
@@ -91,7 +112,7 @@ module sequencer_tb;
 
         // power-down with the clock stopped clears everything at once
         #5 pd = 1;
-        #1 check(sw == 0 && !pre && !en_buf && !en_bias && !ready, "power-down without a clock edge");
+        #1 check(sw == 0 && !pre && !en_buf && !fast && !en_bias && !ready, "power-down without a clock edge");
 
         // pd released close to a rising edge wakes up all the same
         repeat (3) @(posedge clk);

@@ -50,6 +50,7 @@ def record(latencies=None, change=None):
         events = {
             "v(en_bias)": [(bias + DELAY, VDD)],
             "v(en_buf)": [(buffer + DELAY, VDD)],
+            "v(fast)": [(buffer + DELAY, VDD), (buffer + gatewake.FAST_WAIT * PERIOD + DELAY, 0.0)],
             "v(pre)": [(buffer + PERIOD / 2 + DELAY, VDD), (pre_off + DELAY, 0.0)],
             f"v(sw{channel})": [(connect + DELAY, VDD)],
             "v(ready)": [(connect + gatewake.SETTLE_WAIT * PERIOD + DELAY, VDD)],
@@ -117,6 +118,51 @@ def test_bias_wait_one_cycle_long_fails():
             when, level = events["v(en_buf)"][0]
             events["v(en_buf)"] = [(when + PERIOD, level)]
     assert failures(*record(change=late_buffer)) == 1
+
+
+def test_fast_start_one_cycle_short_or_long_fails():
+    def window(cycles):
+        def change(wake, events):
+            if wake == 1:
+                on, off = events["v(fast)"]
+                events["v(fast)"] = [on, (off[0] + cycles * PERIOD, 0.0)]
+        return change
+    assert failures(*record(change=window(-1))) == 1
+    assert failures(*record(change=window(1))) == 1
+
+
+def test_fast_start_late_or_missing_fails():
+    def late(wake, events):
+        if wake == 0:
+            (on, high), off = events["v(fast)"]
+            events["v(fast)"] = [(on + PERIOD, high), off]
+
+    def missing(wake, events):
+        if wake == 2:
+            events["v(fast)"] = []
+    assert failures(*record(change=late)) == 1
+    assert failures(*record(change=missing)) == 1
+
+
+def test_fast_left_on_fails():
+    def stuck(wake, events):
+        if wake == 1:
+            events["v(fast)"] = events["v(fast)"][:1]
+    time, columns = record(change=stuck)
+    results = gatewake.wakes(time, columns)
+    assert [bool(problems) for _, problems, _ in results] == [False, True, False]
+    assert "v(fast) makes 1 edges, expected 2" in results[1][1]
+
+
+def test_record_without_fast_fails(tmp_path):
+    time, columns = record()
+    names = [name for name in gatewake.COLUMNS if name != "v(fast)"]
+    with open(tmp_path / "gatewake.txt", "w") as handle:
+        handle.write(" ".join(["time"] + names) + "\n")
+        for row in zip(time, *(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+    with pytest.raises(MeasureError):
+        gatewake.main(str(tmp_path))
 
 
 def test_latency_of_one_or_four_cycles_fails():
