@@ -25,8 +25,9 @@ vtrack_top track_top 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save out pd ready
+save out pd ready clk en_buf fast sw0 xdut.xbuf.vbp xdut.xbuf.vcn xdut.xbuf.vcp
 tran 0.5n 10u
 wrdata wakeup.txt v(out) v(pd) v(ready)
+wrdata lines.txt v(clk) v(en_buf) v(fast) v(sw0) v(xdut.xbuf.vbp) v(xdut.xbuf.vcn) v(xdut.xbuf.vcp)
 .endc
 .end

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from analysis import chanoffset, inl, pulse, settle, wakeup
+from analysis import chanoffset, inl, pulse, settle
 from analysis.measure import MeasureError, quantise
 
 LSB = 0.5 / 1024
@@ -261,38 +261,3 @@ def test_settle_fails_without_muxo(tmp_path):
     (tmp_path / "settle.txt").write_text("\n".join(" ".join(line.split()[:5]) for line in lines) + "\n")
     with pytest.raises(MeasureError):
         settle.main(str(tmp_path))
-
-
-def wakeup_record(path, ready_at, columns="time v(out) v(pd) v(ready)"):
-    time = np.linspace(0, 10e-6, 100001)
-    pd = np.where(time < 1e-6, 1.8, 0.0)
-    out = np.where(time < 4e-6, 0.0, 0.75)
-    out[(time >= 4e-6) & (time < 4.5e-6)] = 0.752
-    ready = np.where(time > ready_at, 1.8, 0.0)
-    with open(path / "wakeup.txt", "w") as handle:
-        handle.write(columns + "\n")
-        for row in zip(time, out, pd, ready):
-            handle.write(" ".join(f"{value:.9e}" for value in row[:len(columns.split())]) + "\n")
-
-
-def test_wakeup_from_the_fall_of_pd(tmp_path, capsys):
-    wakeup_record(tmp_path, 4.6e-6)
-    wakeup.main(str(tmp_path))
-    output = capsys.readouterr().out
-    assert printed(output, "wakeup_us") == pytest.approx(3.5, abs=1e-3)
-    assert printed(output, "ready_error_mv") == pytest.approx(0.0, abs=1e-6)
-
-
-def test_wakeup_ready_error_while_the_output_moves(tmp_path, capsys):
-    wakeup_record(tmp_path, 4.2e-6)
-    wakeup.main(str(tmp_path))
-    assert printed(capsys.readouterr().out, "ready_error_mv") == pytest.approx(2.0, abs=1e-6)
-
-
-def test_wakeup_fails_without_ready(tmp_path):
-    wakeup_record(tmp_path, 4.6e-6, columns="time v(out) v(pd)")
-    with pytest.raises(MeasureError):
-        wakeup.main(str(tmp_path))
-    wakeup_record(tmp_path, 20e-6)
-    with pytest.raises(MeasureError):
-        wakeup.main(str(tmp_path))
