@@ -8,8 +8,8 @@ LINE_COLUMNS = ["v(clk)", "v(en_buf)", "v(fast)", "v(sw0)", "v(xdut.xbuf.vbp)", 
                 "v(xdut.xbuf.vcp)"]
 
 # A line has started once it stays within its band, which moves the output by a tenth of the
-# 0.24 mV tolerance at the largest sensitivity seen at the three corners (vbp 12 uV, vcn 6 uV and
-# vcp 1.1 uV of output per mV).
+# 0.24 mV tolerance or less at the largest sensitivity seen at the three corners (vbp 11 uV,
+# vcn 5.3 uV and vcp 0.9 uV of output per mV).
 BANDS = {"vbp": 2e-3, "vcn": 4e-3, "vcp": 20e-3}
 
 # the first switch closes two rising clock edges after the edge that ends the buffer's wait

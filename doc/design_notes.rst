@@ -763,3 +763,90 @@ Logic current in the supply figures
         - 0.192
 
    With the clock running in power-down, the sequencer's current is the clock gate's own input switching at 16 MHz, because the gate holds every flop's clock still.
+
+Fast start and wake-up timing
+-----------------------------
+
+The buffer's bias lines start from their power-down clamps: ``vbp`` at vdd behind the filter resistor ``RF`` (about 45 kOhm) and ``CF1`` to ``CF4`` (3.2 pF), ``vcn`` at vss on ``CVCN`` (1.8 pF) fed by ``MSRCC`` (about 2.2 uA), and ``vcp`` at vdd on ``CVCP`` (1.8 pF) pulled down by ``MSRCP`` (about 5 uA). Without help they reached their bands (below) 1.07 to 1.64 us (``vbp``), 1.42 to 2.28 us (``vcn``) and 1.19 to 1.92 us (``vcp``) after ``en_buf``, in ``wakeup`` at the three corners on the schematic, and wake-up took 4.35, 4.38 and 4.37 us at tt, ss_cold and ff_hot.
+
+While the buffer input ``fast`` is high, each line gets a fast start that ends at the line's own operating point, so nothing is left to undo when ``fast`` falls. The devices are drawn at y between 1400 and 1700 in ``xschem/bruinputmux_buffer.sch``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size (W/L, um)
+     - Action while ``fast`` is high
+   * - ``MFBYP``
+     - nfet 1/0.15
+     - Shorts ``RF``, so that the reference diode ``MREF`` holds ``vbp`` directly. A pfet switch stops conducting at ss_cold, where ``vbp`` ends at 0.41 V.
+   * - ``MFKBP``, ``MFKBPS``
+     - pfet_01v8_lvt 2/0.5, nfet 1/0.15
+     - Pulls ``vbp`` toward vss while ``vcn`` is still low. Its gate is ``vcn``, so it turns itself off as ``vcn`` rises. At the operating point its source is at most 0.13 V above its gate (ff_hot), below its threshold.
+   * - ``MFSRC``, ``MFGATE``, ``MFGOFF``
+     - pfet 20/1 in four fingers, nfet 0.42/0.15, pfet 0.42/0.15
+     - Four times ``MSRCC`` into ``vcn``. Its gate is switched between ``vbp`` and vdd rather than its source, so the charge that it releases as it turns off does not land on ``vbp``.
+   * - ``MFCN``, ``MFCNS``
+     - nfet 5.6/5 in four fingers, nfet 8/0.15
+     - Four times ``MCN``, so the ``vcn`` branch runs at five times its current with the same operating point and a fifth of its time constant. The wide switch keeps its drop near 1 mV.
+   * - ``MFKCP``, ``MFSNKS``
+     - pfet_01v8_lvt 2/0.5, nfet 8/0.15
+     - Pulls ``vcp`` toward vss until ``vcn`` rises, as ``MFKBP`` does for ``vbp``.
+   * - ``MFSNK``, ``MFCPT``, ``MFCP``, ``MFCPS``
+     - nfet 16/4 in two fingers, pfet_01v8_lvt 3/8 and 5/0.5, nfet 1/0.15
+     - A copy of ``MSRCP`` and of the ``MCPT``/``MCP`` stack, which doubles the ``vcp`` branch at the same operating point.
+
+With ``fast`` low every switch is open and ``MFSRC``'s gate is at vdd. In power-down the lines are clamped and ``fast`` is low, so nothing of the fast start conducts. The sequencer raises ``fast`` with ``en_buf`` and clears both asynchronously in power-down. In a scratch deck of the bias cell and the buffer alone with ``en`` and ``fast`` low (``run.sp`` of the bench as the base, ff_hot), the two cells draw 2.52 nA against 2.41 nA before the change. The lines' final values in ``wakeup`` lie within 0.06 mV of those of the circuit without the fast start (``vcp`` at ff_hot).
+
+A line has started once it stays within its band around its value at the end of the record. The bands are 2 mV for ``vbp``, 4 mV for ``vcn`` and 20 mV for ``vcp``, so that each line moves the output by a tenth of the 0.24 mV tolerance or less. The sensitivities come from a scratch deck of the buffer as a follower at 0.5 V with its bias cell, with currents of 0.2 to 4 uA stepped into each line at the three corners: 11.3 uV of output per mV of ``vbp`` (ff_hot), 5.3 uV per mV of ``vcn`` (ss_cold) and up to 0.9 uV per mV of ``vcp`` (ff_hot, 136 mV step). ``wakeup`` prints each line's slewing (against its value as ``fast`` falls), its start and its distance from its final value at the clock edge that ends the buffer's wait.
+
+The waits follow from these runs, in whole cycles of 62.5 ns. The bias wait is twice the bias cell's start from ``en_bias``, 0.422 us at ss_cold on the extracted cell (``signoff sim signoff/bruinputmux.toml startup --corner tt,ss_cold,ff_hot``; 0.276 us on its schematic), so 14 cycles. With ``fast`` held for the whole buffer wait, the lines slewed in 0.215, 0.431 and 0.182 us (``vbp``), 0.312, 0.558 and 0.217 us (``vcn``) and 0.368, 0.647 and 0.195 us (``vcp``) at tt, ss_cold and ff_hot. The window is 9 cycles (0.5625 us), which covers the slewing of ``vbp`` and ``vcn`` at every corner. ``vcp``, whose band is the widest, needs 85 ns more at ss_cold and finishes on ``MSRCP`` alone. With that window the slowest line starts at 0.667 us (``vcp`` at ff_hot), so the buffer wait is 22 cycles. The counts are the sequencer's parameters ``BIAS_WAIT``, ``FAST_WAIT`` and ``BUFFER_WAIT``.
+
+.. list-table:: Wake-up with the fast start (``signoff sim signoff/bruinputmux.toml wakeup --corner tt,ss_cold,ff_hot --schematic``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Wake-up to 0.24 mV, us (5 max)
+     - 2.596
+     - 2.632
+     - 2.618
+   * - ``ready_error_mv`` after wake-up (0.24 max)
+     - 0.0105
+     - 0.0171
+     - 0.0090
+   * - Start of ``vbp``, ``vcn``, ``vcp``, us
+     - 0.213, 0.308, 0.374
+     - 0.428, 0.563, 0.650
+     - 0.187, 0.565, 0.667
+   * - Error as the buffer's wait ends, ``vbp``, ``vcn``, ``vcp``, mV
+     - 0.005, 0.045, 1.04
+     - 0.024, 0.024, 0.91
+     - 0.012, 0.010, 1.13
+
+``settle`` at the three corners on the schematic gives the same figures with and without the fast start (81.07, 112.28 and 75.21 ns, ``ready_error_mv`` of 0.018, 0.028 and 0.015 mV, ``precharge_error_mv`` of 3.65, 6.50 and 1.60 mV, against 81.07, 112.27 and 75.20 ns, 0.018, 0.028 and 0.015 mV and 3.64, 6.48 and 1.60 mV before). The buffer's old layout no longer matches its schematic, so every figure of this section is on the schematic buffer.
+
+The sequencer's wait counter is sized from the longest of the bias, buffer and settling waits. A wait that does not fit it, or a fast window longer than the buffer wait, stops the elaboration with an ``$error``. ``make sequencer-bench`` compiles the self-checking bench twice, with the shipped waits and with a bias wait of 5, a buffer wait of 40 and a window of 33 cycles, and both runs print ``failures``. Both read 0, and the reset test 0 unknown outputs. The routed sequencer (``flow/run``) has setup slacks of 16.43 and 17.88 ns and hold slacks of 0.677 and 0.206 ns at the slow and fast corners, with no DRC errors and no antenna violations.
+
+Copied decks read the finger ratios differently
+   The first sizes came from scratch decks written without ``signoff``'s start-up file (``ngbehavior=hsa``). There a pfet of 20 um in four fingers carried 3.77 times a single finger of 5 um at tt, and ``MFSRC`` was trimmed to 21.2 um. In ``signoff``'s runs the ratio is 4.00 at every corner, and ``wakeup`` (tt, schematic, ``fast`` held for the wait) read ``vcn`` 9.7 mV above its final value while ``fast`` was high. This is the trap noted under Benches. The scratch decks now carry ``signoff``'s start-up file, ``MFSRC`` is 20 um and ``MFCN`` is one device of four fingers of 1.4 um.
+
+Bias filter bypass alone too slow at ss_cold
+   With a pfet across ``RF``, ``vbp`` was still 141 mV above its final value 0.6 us after ``en_buf`` at ss_cold (scratch deck, bias cell and buffer alone), because both ends of the switch fell below the pfet's threshold. With an nfet it was 12 mV, but ``vbp`` still started at 1.06 us: the bias cell's 8.7 uA discharges about 4 pF over 1.2 V, and ``vcn`` and ``vcp`` cannot move until ``vbp`` is close to its final value. ``MFKBP`` now takes ``vbp`` down to about 0.8 V within 0.1 us at ss_cold, and the bias current does the rest.
+
+``vcp`` held far off by an extra sink
+   A copy of ``MSRCP`` without a copy of the stack held ``vcp`` 244 mV below its final value while ``fast`` was high at tt, and ``vcp`` started at 0.88 us (scratch deck). The copy of ``MCPT`` and ``MCP`` keeps the operating point, and ``vcp`` starts at 0.37 us.
+
+Switch at ``MFSRC``'s source moved ``vbp``
+   With ``MFSRC``'s source switched (a pfet from an inverter of ``fast``), ``vbp`` fell 3.0 mV as ``fast`` fell, since the device's channel charge went to its gate, and recovered through ``RF`` and ``CF``. ``vbp`` then started at 0.71, 0.72 and 0.74 us at tt, ss_cold and ff_hot (scratch deck). Switching the gate instead leaves a step of 0.2 to 0.4 mV on ``vbp``.
+
+Replica switches moved ``vcn``
+   With switches of 2 um under ``MFCN`` and ``MFSNK``, ``vcn`` sat 4.8, 2.8 and 6.8 mV above its final value while ``fast`` was high at tt, ss_cold and ff_hot, from the switch's drop under ``MFCN`` (scratch deck). At 8 um it sits 1.2, -0.1 and 2.7 mV off.
+
+Longer window, later start
+   With the window at 11 cycles, which covers the slewing of ``vcp`` at ss_cold as well, the slowest start moved from 0.667 to 0.792 us (``wakeup`` at ff_hot, schematic, buffer wait of 32 cycles). As ``MFSNKS`` opens, ``MFSNK``'s source rises and lifts ``vbn`` by 15 to 19 mV, ``MSRCP`` then pulls ``vcp`` down by up to 22 mV, and ``vcp`` takes about 0.1 us to come back within its band, later as the window grows. The window stays at 9 cycles.
+
+Buffer wait cut short by a narrow counter
+   With the counter sized from ``BIAS_WAIT`` alone, the run with a bias wait of 5 and a buffer wait of 40 cycles reported 91568 failed comparisons in ``make sequencer-bench``, the first being ``fast`` low where the model holds it high. The shipped waits (14 and 22) reported failures too, since 21 does not fit four bits. The counter is now sized from the longest wait, and with the old sizing the elaboration stops with "BUFFER_WAIT does not fit the wait counter".

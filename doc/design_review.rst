@@ -150,3 +150,33 @@ The first circuit was reviewed by reading its netlists and benches and by simula
      - minor
      - ``pd`` clears the state, the counters and the connected channel with the outputs, and every wake-up precharges and connects the requested channel even when ``sel`` has not changed.
      - ``logic_bench`` with the cases ``pd_clock_stopped``, ``pd_clock_stopped_high``, ``pd_before_next_edge``, ``pd_short_pulse``, ``pd_mid_change``, ``wake_same_channel``, ``pd_next_to_edge`` and ``reset_mid_change``; ``logic_reset`` checks every output for unknowns after reset and power-down.
+
+Review of the drawn core and of the amended plan
+------------------------------------------------
+
+The drawn core was reviewed with the buffer and the bias cell extracted, and the amendments for the buffer's rework were then read by a reviewer who had no part in them. The rows below are those on the wake-up timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Wake-up took 4.37 to 4.42 us against 5 us, all of it fixed waits: 32 cycles for the bias, which starts in 0.42 us at worst, and 32 for the buffer's filtered bias lines. A clock 12% slow would take 4.9 us.
+     - minor
+     - The waits are twice the measured starts in whole cycles: 14 cycles for the bias (0.422 us at ss_cold, extracted) and 22 for the buffer (its slowest line starts at 0.667 us with the fast start). Wake-up is 2.60 to 2.63 us at 16 MHz, and a clock 12% slow would stretch it to about 2.9 us.
+     - ``wakeup`` at every corner under ``wakeup`` (5 us) and ``ready_error_wakeup`` (0.24 mV): 2.632 us and 0.017 mV at worst on the schematic buffer. ``wakeup`` prints each line's start. ``timing`` checks the waits of the timing table.
+   * - 26
+     - Only ``vbp`` sat behind the filter resistor. ``vcn`` and ``vcp`` on their 1.8 pF capacitors, fed by 2.2 and 5 uA, need 0.7 to 0.85 us after ``vbp`` has moved, so a bypass of the resistor alone would leave about 4.1 us of wake-up.
+     - serious
+     - Every line starts fast while the sequencer's ``fast`` is high (9 cycles from ``en_buf``): ``RF`` is shorted, low-threshold devices gated by ``vcn`` pull ``vbp`` and ``vcp`` down until ``vcn`` rises, and switched copies run the ``vcn`` branch at five times and the ``vcp`` branch at twice its current with the same operating point. With ``fast`` low every new device is off, and in power-down nothing of them conducts.
+     - ``wakeup`` prints each line's slewing, start and distance from its final value as the buffer's wait ends (``vbp_error_mv``, ``vcn_error_mv``, ``vcp_error_mv``): at most 0.024, 0.045 and 1.13 mV at the three corners, within the bands of 2, 4 and 20 mV that move the output by a tenth of 0.24 mV.
+   * - 27
+     - The wait counter was sized from ``BIAS_WAIT`` alone, so with a bias wait of 16 and a buffer wait of 48 the compare value 47 was truncated to 15 and the buffer got 16 cycles. The self-checking bench ran with equal waits only.
+     - serious
+     - The counter is sized from the longest wait, and a wait that does not fit it, or a fast window longer than the buffer wait, stops the elaboration.
+     - ``logic_bench``: ``make sequencer-bench`` runs the self-checking bench with the shipped waits and again with a bias wait of 5, a buffer wait of 40 and a window of 33 cycles, and both runs count in ``sequencer.failures``. With the old counter the second run fails 91568 comparisons. ``tests/test_sequencer.py`` checks the refusal at elaboration.
