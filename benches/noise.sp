@@ -25,6 +25,7 @@ vsw7 sw7 0 0
 vpre pre 0 0
 ven_bias en_bias 0 {vdd}
 ven_buf en_buf 0 {vdd}
+vfast fast 0 0
 vtrack track 0 {vdd}
 vtrack_top track_top 0 {vdd}
 
