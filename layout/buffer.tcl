@@ -16,9 +16,10 @@ set spine_width 0.8
 set bus_pitch 1.0
 set bus_width 0.5
 set row_gap 1.5
-set spines {vss vdd inp inn out ibias en enb tail foldp foldn vbp vbn vcn vcp stage1 mirror zero}
+set spines {vss vdd inp inn out ibias en enb tail foldp foldn vbp vbn vcn vcp stage1 mirror zero fast fs_kick
+    fs_gate fs_cn fs_cp fs_cpx fs_cpd}
 set row_x [expr {1.0 + [llength $spines] * $spine_pitch + 1.0}]
-set ports {inp inn out ibias en vdd vss}
+set ports {inp inn out ibias en fast vdd vss}
 
 # compensation capacitor
 set cc_units 4
@@ -267,6 +268,24 @@ set y [row $y psub {vbn stage1 en enb vss} {vss vbn vcp out enb vcn stage1} [lis
     {MOFFST nfet_01v8 1 0.5 stage1 enb vss} \
     {tap vss}]]
 
+# fast start: rf bypass, kick and replica switches, extra vcn and vcp legs
+set y [row $y psub {fast vcn vbn} {vss vbp ibias fs_gate fs_kick vcn fs_cn vcp fs_cp fs_cpd} [list \
+    {tap vss} \
+    {MFBYP nfet_01v8 1 0.15 vbp fast ibias} \
+    {MFGATE nfet_01v8 0.42 0.15 vbp fast fs_gate} \
+    {MFKBPS nfet_01v8 1 0.15 fs_kick fast vss} \
+    {MFCN_1 nfet_01v8 1.4 5 vcn vcn fs_cn} \
+    {MFCN_2 nfet_01v8 1.4 5 vcn vcn fs_cn} \
+    {MFCN_3 nfet_01v8 1.4 5 vcn vcn fs_cn} \
+    {MFCN_4 nfet_01v8 1.4 5 vcn vcn fs_cn} \
+    {MFCNS nfet_01v8 8 0.15 fs_cn fast vss} \
+    {tap vss} \
+    {MFSNK_1 nfet_01v8 8 4 vcp vbn fs_cp} \
+    {MFSNK_2 nfet_01v8 8 4 vcp vbn fs_cp} \
+    {MFSNKS nfet_01v8 8 0.15 fs_cp fast vss} \
+    {MFCPS nfet_01v8 1 0.15 vcp fast fs_cpd} \
+    {tap vss}]]
+
 # pmos bias mirror: reference, tail and the two bias sources
 set pmos_mirror {
     R {MREF pfet_01v8 20 ibias ibias vdd}
@@ -279,7 +298,12 @@ set pmos_mirror {
 set fingers [pattern {
     T D A A A R A A A N A A T A R A A A C A A A R A T A A N A A A R A A A D T
 } $pmos_mirror 5 1]
-set y [row $y nwell {ibias vbp vdd} {vdd tail ibias vbn vcn} $fingers]
+set y [row $y nwell {ibias vbp vdd fs_gate} {vdd tail ibias vbn vcn} [list {*}$fingers \
+    {MFSRC_1 pfet_01v8 5 1 vcn fs_gate vdd} \
+    {MFSRC_2 pfet_01v8 5 1 vcn fs_gate vdd} \
+    {MFSRC_3 pfet_01v8 5 1 vcn fs_gate vdd} \
+    {MFSRC_4 pfet_01v8 5 1 vcn fs_gate vdd} \
+    {tap vdd}]]
 
 # output load and power-down clamps
 set load {
@@ -287,13 +311,14 @@ set load {
     D {DL pfet_01v8 0 vdd vdd vdd}
     T vdd
 }
-set y [row $y nwell {vbp en vdd} {vdd out ibias vcp mirror vbp enb} [list \
+set y [row $y nwell {vbp en vdd fast} {vdd out ibias vcp mirror vbp enb fs_gate} [list \
     {*}[pattern {T D A A A A T A A A A D T} $load 6 0.5] \
     {MOFFREF pfet_01v8 1 0.5 ibias en vdd} \
     {MOFFCP pfet_01v8 1 0.5 vcp en vdd} \
     {MOFFMIR pfet_01v8 1 0.5 mirror en vdd} \
     {MOFFBP pfet_01v8 1 0.5 vbp en vdd} \
     {MENP pfet_01v8 1 0.15 enb en vdd} \
+    {MFGOFF pfet_01v8 0.42 0.15 fs_gate fast vdd} \
     {tap vdd}]]
 
 # lvt cascode mirror and the bias of its cascodes
@@ -309,11 +334,15 @@ set cascodes {
     D {DP pfet_01v8_lvt 0 vdd vdd vdd}
     T vdd
 }
-set y [row $y nwell {mirror vcp vdd} {vdd topp topn stage1 mirror vcp vcpx} [list \
+set y [row $y nwell {mirror vcp vdd vcn} {vdd topp topn stage1 mirror vcp vcpx fs_kick vbp fs_cp fs_cpx fs_cpd} [list \
     {*}[pattern {T D A B B A D} $mirror 2.5 2.5] \
     {*}[pattern {T D A B B A D T} $cascodes 5 0.5] \
     {MCP pfet_01v8_lvt 5 0.5 vcp vcp vcpx} \
     {MCPT pfet_01v8_lvt 3 8 vcpx vcp vdd} \
+    {MFKBP pfet_01v8_lvt 2 0.5 fs_kick vcn vbp} \
+    {MFKCP pfet_01v8_lvt 2 0.5 fs_cp vcn vcp} \
+    {MFCPT pfet_01v8_lvt 3 8 fs_cpx vcp vdd} \
+    {MFCP pfet_01v8_lvt 5 0.5 fs_cpd vcp fs_cpx} \
     {tap vdd}]]
 
 # input pair, ABBA over BAAB in groups of six fingers, one well at tail
