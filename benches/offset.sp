@@ -1,4 +1,6 @@
 buffer offset as a follower at 0.5 V, from a transient after start-up
+.include benches/sampler.inc
+
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 200p {vdd})
 xbias ibias_cell en vdd 0 bruinputmux_bias
@@ -7,7 +9,7 @@ vbias ibias ibias_cell 0
 vin source 0 0.5
 rsource source inp 10k
 xbuf inp out out ibias en vdd 0 bruinputmux_buffer
-xswitch out sample en vdd 0 bruinputmux_tgate
+xswitch out sample en vdd 0 sampler_switch
 xsample sample 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * at the default reltol the bias cell creeps for tens of microseconds and a false

@@ -1,4 +1,6 @@
 buffer loop gain in unity gain with its sampling load, middlebrook double injection
+.include benches/sampler.inc
+
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 xbias ibias_cell en vdd 0 bruinputmux_bias
@@ -12,7 +14,7 @@ xbuf inp fb out ibias en vdd 0 bruinputmux_buffer
 vinj fb out dc 0 ac 1
 iinj 0 out dc 0 ac 0
 
-xswitch out sample en vdd 0 bruinputmux_tgate
+xswitch out sample en vdd 0 sampler_switch
 xsample sample 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 .control

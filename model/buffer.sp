@@ -1,5 +1,6 @@
 buffer blocks for the channel model: loop gain, input and output admittance, offset
 * a command bench adds the corner's models and cells after the title line
+.include benches/sampler.inc
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -12,7 +13,7 @@ rsourceloop sourceloop inloop 10k
 xbufloop inloop fbloop outloop ibufloop en vdd 0 bruinputmux_buffer
 vinj fbloop outloop dc 0 ac 1
 iinj 0 outloop dc 0 ac 0
-xswitchloop outloop sampleloop en vdd 0 bruinputmux_tgate
+xswitchloop outloop sampleloop en vdd 0 sampler_switch
 xsampleloop sampleloop 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * follower with the sampling load
@@ -20,7 +21,7 @@ xbiasfollow ibiasfollow en vdd 0 bruinputmux_bias
 vbiasfollow ibuffollow ibiasfollow 0
 vinfollow infollow 0 dc 0.5 ac 0
 xbuffollow infollow outfollow outfollow ibuffollow en vdd 0 bruinputmux_buffer
-xswitchfollow outfollow samplefollow en vdd 0 bruinputmux_tgate
+xswitchfollow outfollow samplefollow en vdd 0 sampler_switch
 xsamplefollow samplefollow 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * inn held at ac and following out at dc only, output unloaded

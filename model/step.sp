@@ -1,6 +1,7 @@
 buffer step response for the channel model: a 20 mV step, then 0.5 V steps up and down
 * a command bench adds the corner's models and cells after the title line
 * the follower drives the sampling load as in the macro
+.include benches/sampler.inc
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -9,7 +10,7 @@ vbias ibias ibiascell 0
 vin in 0 pwl(0 0.49 200n 0.49 200.2n 0.51 1200n 0.51 1200.2n 0.25 2200n 0.25 2200.2n 0.75
 + 3200n 0.75 3200.2n 0.25)
 xbuf in out out ibias en vdd 0 bruinputmux_buffer
-xswitch out sample en vdd 0 bruinputmux_tgate
+xswitch out sample en vdd 0 sampler_switch
 xsample sample 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 .control
