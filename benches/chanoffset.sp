@@ -24,7 +24,7 @@ vsel2 sel2 0 pulse(0 {vdd} 9988.75n 200p 200p 4999.8n 10000n)
 vtrack track 0 {vdd}
 vtrack_top track_top 0 {vdd}
 
-* one off switch alone, 0.25 V against 0.75 V
+* one off switch alone, 0.25 V on its pin side against 0.75 V on its muxo side
 xoff off_low off_high 0 vdd 0 bruinputmux_tgate
 voff_low off_low 0 0.25
 voff_high off_high 0 0.75
@@ -32,10 +32,10 @@ voff_high off_high 0 0.75
 .control
 set wr_singlescale
 set wr_vecnames
-save out src0 src1 src2 src3 src4 src5 src6 src7 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 i(voff_low)
+save out src0 src1 src2 src3 src4 src5 src6 src7 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 i(voff_high)
 tran 0.5n 24.95u
 wrdata chanoffset.txt v(out) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7) v(sw0) v(sw1) v(sw2) v(sw3) v(sw4) v(sw5) v(sw6) v(sw7)
-meas tran ioff avg i(voff_low) from=24u to=24.95u
+meas tran ioff avg i(voff_high) from=24u to=24.95u
 let ioff_na = abs(ioff) * 1e9
 echo switch_off_na = $&ioff_na
 .endc
