@@ -183,6 +183,29 @@ C {devices/lab_pin.sym} 120 1070 0 1 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 80 1040 0 0 {name=l115 lab=enb}
 C {devices/lab_pin.sym} 120 1040 0 1 {name=l116 lab=vss}
 T {off clamp} 60 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1040 0 0 {name=MCLAMP L=0.8 W=25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 1010 0 1 {name=lcl1 lab=tail}
+C {devices/lab_pin.sym} 440 1070 0 1 {name=lcl2 lab=foldp}
+C {devices/lab_pin.sym} 400 1040 0 0 {name=lcl3 lab=vclamp}
+C {devices/lab_pin.sym} 440 1040 0 1 {name=lcl4 lab=tail}
+T {input clamp, two fingers of the pair's size in its well; above vclamp it carries minp's current, so the loop stays linear} 380 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 1040 0 0 {name=MCLREF L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1010 0 1 {name=lcl5 lab=vdd}
+C {devices/lab_pin.sym} 760 1070 0 1 {name=lcl6 lab=vclamp}
+C {devices/lab_pin.sym} 720 1040 0 0 {name=lcl7 lab=vbp}
+C {devices/lab_pin.sym} 760 1040 0 1 {name=lcl8 lab=vdd}
+T {clamp level current, twice msrcc, off with vbp in power-down} 700 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 1040 0 0 {name=RCL W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1060 1010 0 1 {name=lcl9 lab=vclamp}
+C {devices/lab_pin.sym} 1060 1070 0 1 {name=lcl10 lab=vss}
+C {devices/lab_pin.sym} 1040 1040 0 0 {name=lcl11 lab=vss}
+T {vclamp 1.0 v at ss_cold to 1.26 v at ff_hot, high enough that mclamp leaks nothing that inl sees at 0.75 v} 1020 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1040 0 0 {name=MCLST L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1010 0 1 {name=lcl12 lab=stage1}
+C {devices/lab_pin.sym} 1400 1070 0 1 {name=lcl13 lab=out}
+C {devices/lab_pin.sym} 1360 1040 0 0 {name=lcl14 lab=stage1}
+C {devices/lab_pin.sym} 1400 1040 0 1 {name=lcl15 lab=vss}
+T {keeps stage1 within a threshold of out when the input is below ground; long, so it leaks little at ff_hot} 1340 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1340 0 0 {name=RZ W=0.69 L=8.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1310 0 1 {name=l117 lab=stage1}
 C {devices/lab_pin.sym} 100 1370 0 1 {name=l118 lab=zero}
