@@ -45,12 +45,12 @@ C {devices/lab_pin.sym} 380 260 0 0 {name=l22 lab=en_n}
 C {devices/lab_pin.sym} 420 290 0 1 {name=l23 lab=b}
 C {devices/lab_pin.sym} 420 260 0 1 {name=l24 lab=vdd}
 T {muxo side, minimum to spare muxo} 360 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=M7 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M7 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l26 lab=en}
+C {devices/lab_pin.sym} 580 260 0 0 {name=l26 lab=en_n}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l27 lab=mid}
-C {devices/lab_pin.sym} 620 260 0 1 {name=l28 lab=vdd}
-T {holds mid at vdd while off, so the muxo side stays reverse biased; sinks microamps from a pin beyond a rail; long for little leakage while on} 560 310 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 260 0 1 {name=l28 lab=vss}
+T {follower that holds mid a threshold below vdd while off, so m5 stays reverse biased and feeds a pin below ground; not at vdd, which would dump more charge at connect; long for little leakage while on} 560 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 260 0 0 {name=M8 L=0.3 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l29 lab=b}
 C {devices/lab_pin.sym} 820 290 0 1 {name=l30 lab=b}
