@@ -763,3 +763,105 @@ Logic current in the supply figures
         - 0.192
 
    With the clock running in power-down, the sequencer's current is the clock gate's own input switching at 16 MHz, because the gate holds every flop's clock still.
+
+Overload and the channel switch
+-------------------------------
+
+A channel whose source lies beyond a rail must neither leave a memory in the buffer nor reach ``muxo`` while it is off. Three parts serve this: a channel switch that holds off with its pin 0.3 V beyond either rail, an input clamp in the buffer that keeps its loop linear above the range, and a clamp on ``stage1`` for inputs below ground.
+
+The channel switch is two transmission gates in series. While it is off, a follower holds their middle node ``mid`` a threshold below ``vdd``, so the muxo-side nfet sees a negative gate-source voltage whatever the pin does, and the follower feeds the microamps that a pin below ground draws through the pin-side nfet. A pin above the supply drives the pin-side pfet into ``mid``, where the muxo-side pfet, its gate at ``vdd``, stays off. A dummy on ``muxo`` takes back the charge that the muxo-side nfet releases as it opens.
+
+.. list-table:: Channel switch (``bruinputmux_tgate``)
+   :header-rows: 1
+
+   * - Device
+     - Size (W/L, um)
+     - Function
+   * - ``M1``, ``M2``
+     - 12/0.3 nfet_01v8_lvt, 1/0.3 pfet_01v8
+     - pin-side gate
+   * - ``M5``, ``M6``
+     - 14/0.3 nfet_01v8_lvt, 1/0.3 pfet_01v8
+     - muxo-side gate
+   * - ``M7``
+     - 0.42/1 nfet_01v8, gate ``en_n``
+     - follower that holds ``mid`` while off
+   * - ``M8``
+     - 9/0.3 nfet_01v8_lvt, gate ``en_n``
+     - dummy on ``muxo``
+   * - ``M3``, ``M4``
+     - 2/0.15, 1/0.15
+     - inverter for the pfets and the dummy
+
+In the buffer, ``MCLAMP`` (pfet_01v8_lvt, 25/0.8 in two fingers of the pair's size, in the pair's well) sits beside ``MINP`` from ``tail`` to ``foldp`` with its gate at ``vclamp``. Above ``vclamp`` it carries the current that ``MINP`` gives up, so the loop stays linear, ``out`` rests 0.15 to 0.23 V above ``vclamp`` (1.33, 1.15 and 1.49 V at tt, ss_cold and ff_hot), and ``stage1``, the folds and the bias lines stay near their operating points. ``vclamp`` is the current of ``MCLREF`` (pfet_01v8 10/1, a mirror of ``vbp`` twice ``MSRCC``) in ``RCL`` (res_high_po 0.35 by 220 um): 1.00, 1.14 and 1.26 V at ss_cold, tt and ff_hot, with 4.3, 5.2 and 6.3 uA. ``MCLREF`` is off with ``vbp`` in power-down (2 fA at ff_hot). ``MCLST`` (nfet_01v8 1/1, from ``stage1`` to ``out``, diode-connected) keeps ``stage1`` within a threshold of ``out`` when the input is below ground. The three parts add 5.2 uA at tt, so the macro and sequencer should draw about 213 uA there (an estimate from the buffer's operating point; ``supply`` was not run).
+
+The ``overload`` bench runs two macros on the same sequencer. In ``xdut``, channel 0 converts 0.5 V while channel 1 steps from 0.25 V to vdd + 0.3 V, which gives the shift at the top rail. ``xlow`` is the same except for channel 3, which sits at -0.3 V from the operating point on and is never connected, so its output against ``xdut``'s before the step is the shift at the bottom rail. Channel 1 is then connected for 5 us, at vdd + 0.3 V in ``xdut`` and at 0.05 V in ``xlow``, and both change to channel 2 (0.25 V in ``xdut``, 0.75 V in ``xlow``). Settling, the error as ``ready`` rises and ``muxo - vpre`` are measured as in ``settle``, and the worse of the two changes is printed.
+
+.. list-table:: ``overload`` and ``settle`` at the three corners (``signoff sim ... --schematic``)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - landed circuit, tt / ss_cold / ff_hot
+     - this design, tt / ss_cold / ff_hot
+   * - ``overload.settling_ns`` (top / bottom change)
+     - 250 max
+     - 133.1 / 165.2 / 146.7 (bottom 51.4 / 88.0 / 79.8)
+     - 86.0 / 106.9 / 87.8 (top 86.0 / 106.9 / 70.8)
+   * - ``overload.ready_error_mv``
+     - 0.24 max
+     - 0.147 / 0.170 / 0.145
+     - 0.070 / 0.138 / 0.037
+   * - ``overload.precharge_error_mv`` (top / bottom change)
+     - -10 to 10
+     - -23.4 / 0.85 / -107.2 (bottom -0.94 / 78.0 / -109.5)
+     - -23.5 / -23.6 / -15.8 (bottom 6.3 / 16.1 / 2.2)
+   * - ``overload.shift_mv`` (top / bottom rail)
+     - -0.24 to 0.24
+     - 0.0006 / -0.000004 / 0.027 (bottom -2.16 / -0.084 / -10.32)
+     - -0.0000013 / -0.000017 / -0.0000015 (bottom below 0.00000001)
+   * - ``settle.settling_ns``
+     - 250 max
+     - 81.1 / 112.3 / 75.2
+     - 90.0 / 116.0 / 87.0
+   * - ``settle.precharge_error_mv``
+     - -10 to 10
+     - 3.64 / 6.48 / 1.60
+     - -1.61 / -3.23 / 0.69
+
+The landed circuit's figures come from the same bench with the landed buffer and switch netlists in the run deck. Settling after an overload now takes no longer than an ordinary change, within 1%, at every corner, and the error as ``ready`` rises stays within 0.14 mV. The precharge error after an overload is still missed (below). With the same runs, ``inl`` gives 0.0036, 0.0032 and 0.0067 mV, ``pulse`` a code spread of 0 and hold spreads of 0.029, 0.071 and 0.012 LSB, ``stability`` 78.3, 84.6 and 71.3 degrees (unchanged), ``noise`` 129.5, 103.6 and 155.2 uV (132.0, 105.5 and 158.7 uV for the landed schematic), ``switch`` an on-resistance of 1576 Ohm at 0.80 V at ss_cold with a ratio of 1.65, an off current of 0.013 nA at ff_hot, 0.65 pF at the pin and 0.43 pF on ``muxo`` (0.16 pF before, the dummies being most of the rise), and ``chanoffset`` 0.042 mV at ff_hot (0.020 mV before). ``model --corner tt --schematic`` gives a settling error of 12.9% (29.1% for the landed schematic, where the row is judged on the extracted buffer).
+
+Pin below -0.1 V stopped ngspice
+   With a channel's source stepped from 0.25 to -0.3 V, the run stopped with "timestep too small, trouble with node in1" as the pin passed -0.1 V, at every corner and with 10 or 100 ns edges. In a deck with a single diode_pw2nd_05v5 of the pad's size it stops there too, but not with area or perimeter alone. Above fcs times php (0.1 V forward) ngspice 45 computes the level-3 sidewall charge with the bottom junction's coefficient, so the charge steps and no time step converges. A connect also pulls a pin at -0.3 V up through that point (``muxo`` is precharged to 0.5 V). The bench therefore holds the pin below ground from the operating point on and never connects it, and the bottom-rail recovery runs from a channel at 0.05 V. The recovery from a channel at -0.3 V was simulated on the buffer alone (below).
+
+Opening switch kicked the pin through -0.1 V
+   With the bottom channel at 0 V and a 16 um pin-side nfet, the bench stopped at ss_cold and ff_hot at the opening edge. The pin-side device's charge dips the pad's core node by 0.10 to 0.13 V for a moment. The pin-side device is now 12 um and the channel 0.05 V, which leaves the core node at -0.037, -0.027 and -0.051 V at tt, ss_cold and ff_hot in a deck of one pad and switch.
+
+Middle node held at ground leaked into muxo
+   With ``mid`` shunted to vss, the muxo-side nfet_01v8_lvt (12/0.3) sits at a gate-source voltage of zero while off and carries 0.35 nA at ff_hot with 0.75 V on ``muxo``, 3.5 times the ``switch_off`` row. ``mid`` is now held high.
+
+Shunt leaked while the switch was on
+   A 0.5/0.15 pfet holding ``mid`` at vdd gave ``switch.dleak_na`` of 2.38 nA at ff_hot, because it leaks into the signal path while on. At 0.42/1 it gave 0.0084 nA.
+
+Series switch kicked muxo twice as hard
+   Opening the series switch moved a floating 1.5 pF ``muxo`` by -38 mV at 0.25 V (tt), against -17 mV for the landed switch, because the small middle node sends most of the muxo-side device's charge to ``muxo``. ``settle`` read a precharge error of 9.34 mV at ss_cold. The dummy ``M8`` (9 um, about two thirds of ``M5``) brings the kick to -14.7 mV and the precharge error to -3.23 mV at ss_cold.
+
+Middle node at vdd slowed the change up
+   A pfet holding ``mid`` at vdd dumped its charge on ``muxo`` and the pin at connect, and the change up settled in 83.8 ns at tt (66.7 ns with no shunt, 52.1 ns for the landed switch). The follower holds ``mid`` a threshold lower, and the change up settles in 64.5 ns. The change down, 90.0 ns against 81.1 ns before, pays for the switch's higher on-resistance and the dummies on ``muxo``.
+
+Clamp level against INL
+   ``MCLAMP``'s leakage near a 0.75 V input bends the top of the range. On the buffer alone (operating points from 0.25 to 0.75 V, endpoint INL), a 10 um clamp at 0.89, 0.79 and 0.98 V gave 114, 609 and 35 uV at tt, ss_cold and ff_hot, against 1.9, 7.2 and 10.0 uV without a clamp. At 1.14, 1.00 and 1.26 V (30 um) it gave 1.5, 4.3 and 10.1 uV, so ``RCL`` went to 220 um.
+
+Precharge error after an overload
+   Three designs were simulated with the ``overload`` bench (the first two with a 16 um series switch and the bottom channel at 0.1 V, in copies of the bench's run deck):
+
+   #. Clamp at 1.14, 1.00 and 1.26 V (this design): -23.5, -23.6 and -15.8 mV at tt, ss_cold and ff_hot.
+   #. Clamp at 0.99, 0.87 and 1.09 V (``RCL`` 190 um, 30 um clamp), output resting at 1.17, 1.01 and 1.30 V: -26.9, -28.5 and -15.5 mV, with 313 uV of INL on the buffer alone at ss_cold. Rejected.
+   #. Clamp at 0.79, 0.70 and 0.87 V (``RCL`` 150 um, 100 um clamp), output resting at 0.86, 0.76 and 0.95 V: -10.0, -10.2 and -6.4 mV, but the clamp then bends the range itself (6.5, 21.9 and 2.3 mV of INL on the buffer alone). Rejected.
+
+   After ``pre`` falls, the floating ``muxo`` follows the tail through the pair's gate capacitance, by about half to 0.85 of what the output still moves, so the output must be within about 10 mV of ``vpre`` when ``pre`` falls. From 1.0 V it needs 80 ns to get there at ss_cold, and 57 ns even from 0.75 V. When ``MINN`` turns off, the idle fold's poly sink feeds the cascode only 25 uA at ss_cold, which slews the output at about 9 V/us. The architecture's budget of 12.5 V/us for this recovery needs more fold current, a change to the buffer's core and its noise, so the row stays on the pending list.
+
+Input below ground saturated stage1
+   On the buffer alone, driven from an ideal source that steps to 0.5 V, ``stage1`` rises to vdd at a -0.3 V input, and the output needs 154, 192 and 114 ns to come within 10 mV at tt, ss_cold and ff_hot, against 40, 52 and 31 ns from 0.25 V. With ``MCLST`` it needs 94, 121 and 64 ns. Its leakage at ff_hot raises the output by 22 uV at a 0.25 V input, which is why ``chanoffset`` reads 0.042 mV there. Wider or longer clamps were weaker or leaked more (1/2: 106 ns at tt and 17 uV). The bench cannot connect a channel below -0.1 V, so this case has no row.
+
+Not run: ``supply`` and ``wakeup``, the crossings and mismatch sweeps, and any bench on an extracted buffer, since the buffer's layout does not yet have the clamps.
