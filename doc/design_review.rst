@@ -150,3 +150,33 @@ The first circuit was reviewed by reading its netlists and benches and by simula
      - minor
      - ``pd`` clears the state, the counters and the connected channel with the outputs, and every wake-up precharges and connects the requested channel even when ``sel`` has not changed.
      - ``logic_bench`` with the cases ``pd_clock_stopped``, ``pd_clock_stopped_high``, ``pd_before_next_edge``, ``pd_short_pulse``, ``pd_mid_change``, ``wake_same_channel``, ``pd_next_to_edge`` and ``reset_mid_change``; ``logic_reset`` checks every output for unknowns after reset and power-down.
+
+Review of the drawn core: overload
+----------------------------------
+
+The drawn core was reviewed by simulating cases that no bench ran. Three of its findings concern a channel driven beyond a rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - A channel at vdd + 0.3 V through 10 kOhm is connected for 5 us, then the sequencer changes to a channel at 0.25 V. ``muxo`` follows the pin above the supply, the pair is cut off and the output sits at the rail. When the pair turns back on, its tail falls about 0.9 V and kicks the filtered bias lines, which recover over about 0.4 us. Settling takes 180, 161 and 220 ns and the first conversion is 0.19 to 0.22 mV low (extracted buffer).
+     - serious
+     - ``MCLAMP`` beside the input device takes over from it above ``vclamp`` (1.00 to 1.26 V, a mirrored bias current in a poly resistor), so the loop stays linear, the output rests at 1.15 to 1.49 V and the tail, ``stage1`` and the bias lines stay near their operating points. ``MCLST`` keeps ``stage1`` within a threshold of the output for inputs below ground.
+     - ``overload`` at every corner under the project's rows ``overload_settling`` (250 ns) and ``overload_ready_error`` (0.24 mV): 86.0, 106.9 and 87.8 ns and 0.070, 0.138 and 0.037 mV at tt, ss_cold and ff_hot on the schematic. A channel below -0.1 V cannot be connected in ngspice, so the bottom change starts from 0.05 V (design notes).
+   * - 26
+     - After an overloaded channel the output must come back 1.1 to 1.5 V while ``pre`` is high, at 6.4 to 19 V/us, which takes 60 to 170 ns against 62.5 ns of precharge. The pair then drags the floating ``muxo`` 22 to 115 mV from ``vpre`` before connect.
+     - serious
+     - Partly mended: the clamp bounds the excursion to 1.15 to 1.49 V. The output is still 30 to 110 mV from ``vpre`` when ``pre`` falls, because the buffer slews about 9 V/us at ss_cold. Meeting the row needs about 12.5 V/us, that is, more current in the folds.
+     - ``overload.precharge_error_mv`` under the project's row ``overload_precharge_error`` (10 mV), missed at -23.5, -23.6 and -15.8 mV and on the pending list, with three attempts in the design notes.
+   * - 27
+     - An off channel at -0.3 V through 10 kOhm moves the output of a channel converting 0.5 V by -10.3 mV at ff_hot, because the off nfet_01v8_lvt's source falls below its grounded gate.
+     - serious
+     - The channel switch is two transmission gates in series. While off, a follower holds their middle node a threshold below ``vdd``, so the muxo-side gate stays reverse biased with its pin 0.3 V beyond either rail, and a dummy on ``muxo`` takes back the charge of the muxo-side nfet as it opens.
+     - ``overload.shift_mv`` under the project's row ``overload_shift`` (0.24 mV, every corner): below 0.00002 mV at both rails and every corner on the schematic; ``switch`` rows for on-resistance (1576 Ohm at ss_cold), headroom (1.65) and off current (0.013 nA at ff_hot).
