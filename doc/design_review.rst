@@ -173,7 +173,7 @@ The drawn core was reviewed by simulating cases that no bench ran. Three of its 
    * - 26
      - After an overloaded channel the output must come back 1.1 to 1.5 V while ``pre`` is high, at 6.4 to 19 V/us, which takes 60 to 170 ns against 62.5 ns of precharge. The pair then drags the floating ``muxo`` 22 to 115 mV from ``vpre`` before connect.
      - serious
-     - Partly mended: the clamp bounds the excursion to 1.15 to 1.49 V. The output is still 30 to 110 mV from ``vpre`` when ``pre`` falls, because the buffer slews about 9 V/us at ss_cold. Meeting the row needs about 12.5 V/us, that is, more current in the folds.
+     - Partly mended: the clamp bounds the excursion to 1.15 to 1.49 V. The output is still 23 to 105 mV from ``vpre`` when ``pre`` falls, because the buffer slews about 9 V/us at ss_cold. Meeting the row needs about 12.5 V/us, that is, more current in the folds.
      - ``overload.precharge_error_mv`` under the project's row ``overload_precharge_error`` (10 mV), missed at -23.5, -23.6 and -15.8 mV and on the pending list, with three attempts in the design notes.
    * - 27
      - An off channel at -0.3 V through 10 kOhm moves the output of a channel converting 0.5 V by -10.3 mV at ff_hot, because the off nfet_01v8_lvt's source falls below its grounded gate.
