@@ -154,7 +154,7 @@ The first circuit was reviewed by reading its netlists and benches and by simula
 Review of the drawn core and of the amended plan
 ------------------------------------------------
 
-The drawn core was reviewed with the buffer and the bias cell extracted, and the amendments for the buffer's rework were then read by a reviewer who had no part in them. The rows below are those on the wake-up timing.
+The drawn core was reviewed with the buffer and the bias cell extracted, by simulating cases that no bench ran, and the amendments for the buffer's rework were then read by a reviewer who had no part in them. Rows 25 to 27 concern a channel driven beyond a rail, rows 28 to 30 the wake-up timing.
 
 .. list-table::
    :header-rows: 1
@@ -166,16 +166,31 @@ The drawn core was reviewed with the buffer and the bias cell extracted, and the
      - Fix
      - Covered by
    * - 25
+     - A channel at vdd + 0.3 V through 10 kOhm is connected for 5 us, then the sequencer changes to a channel at 0.25 V. ``muxo`` follows the pin above the supply, the pair is cut off and the output sits at the rail. When the pair turns back on, its tail falls about 0.9 V and kicks the filtered bias lines, which recover over about 0.4 us. Settling takes 180, 161 and 220 ns and the first conversion is 0.19 to 0.22 mV low (extracted buffer).
+     - serious
+     - ``MCLAMP`` beside the input device takes over from it above ``vclamp`` (1.00 to 1.26 V, a mirrored bias current in a poly resistor), so the loop stays linear, the output rests at 1.15 to 1.49 V and the tail, ``stage1`` and the bias lines stay near their operating points. ``MCLST`` keeps ``stage1`` within a threshold of the output for inputs below ground.
+     - ``overload`` at every corner under the project's rows ``overload_settling`` (250 ns) and ``overload_ready_error`` (0.24 mV): 86.0, 106.9 and 87.8 ns and 0.070, 0.138 and 0.037 mV at tt, ss_cold and ff_hot on the schematic. A channel below -0.1 V cannot be connected in ngspice, so the bottom change starts from 0.05 V (design notes).
+   * - 26
+     - After an overloaded channel the output must come back 1.1 to 1.5 V while ``pre`` is high, at 6.4 to 19 V/us, which takes 60 to 170 ns against 62.5 ns of precharge. The pair then drags the floating ``muxo`` 22 to 115 mV from ``vpre`` before connect.
+     - serious
+     - Partly mended: the clamp bounds the excursion to 1.15 to 1.49 V. The output is still 23 to 105 mV from ``vpre`` when ``pre`` falls, because the buffer slews about 9 V/us at ss_cold. Meeting the row needs about 12.5 V/us, that is, more current in the folds.
+     - ``overload.precharge_error_mv`` under the project's row ``overload_precharge_error`` (10 mV), missed at -23.5, -23.6 and -15.8 mV and on the pending list, with three attempts in the design notes.
+   * - 27
+     - An off channel at -0.3 V through 10 kOhm moves the output of a channel converting 0.5 V by -10.3 mV at ff_hot, because the off nfet_01v8_lvt's source falls below its grounded gate.
+     - serious
+     - The channel switch is two transmission gates in series. While off, a follower holds their middle node a threshold below ``vdd``, so the muxo-side gate stays reverse biased with its pin 0.3 V beyond either rail, and a dummy on ``muxo`` takes back the charge of the muxo-side nfet as it opens.
+     - ``overload.shift_mv`` under the project's row ``overload_shift`` (0.24 mV, every corner): below 0.00002 mV at both rails and every corner on the schematic; ``switch`` rows for on-resistance (1576 Ohm at ss_cold), headroom (1.65) and off current (0.013 nA at ff_hot).
+   * - 28
      - Wake-up took 4.37 to 4.42 us against 5 us, all of it fixed waits: 32 cycles for the bias, which starts in 0.42 us at worst, and 32 for the buffer's filtered bias lines. A clock 12% slow would take 4.9 us.
      - minor
      - The waits are twice the measured starts in whole cycles: 14 cycles for the bias (0.422 us at ss_cold, extracted) and 22 for the buffer (its slowest line starts at 0.667 us with the fast start). Wake-up is 2.60 to 2.63 us at 16 MHz, and a clock 12% slow would stretch it to about 2.9 us.
      - ``wakeup`` at every corner under ``wakeup`` (5 us) and ``ready_error_wakeup`` (0.24 mV): 2.632 us and 0.017 mV at worst on the schematic buffer. ``wakeup`` prints each line's start. ``timing`` checks the waits of the timing table.
-   * - 26
+   * - 29
      - Only ``vbp`` sat behind the filter resistor. ``vcn`` and ``vcp`` on their 1.8 pF capacitors, fed by 2.2 and 5 uA, need 0.7 to 0.85 us after ``vbp`` has moved, so a bypass of the resistor alone would leave about 4.1 us of wake-up.
      - serious
      - Every line starts fast while the sequencer's ``fast`` is high (9 cycles from ``en_buf``): ``RF`` is shorted, low-threshold devices gated by ``vcn`` pull ``vbp`` and ``vcp`` down until ``vcn`` rises, and switched copies run the ``vcn`` branch at five times and the ``vcp`` branch at twice its current with the same operating point. With ``fast`` low every new device is off, and in power-down nothing of them conducts.
      - ``wakeup`` prints each line's slewing, start and distance from its final value as the buffer's wait ends (``vbp_error_mv``, ``vcn_error_mv``, ``vcp_error_mv``): at most 0.024, 0.045 and 1.13 mV at the three corners, within the bands of 2, 4 and 20 mV that move the output by a tenth of 0.24 mV.
-   * - 27
+   * - 30
      - The wait counter was sized from ``BIAS_WAIT`` alone, so with a bias wait of 16 and a buffer wait of 48 the compare value 47 was truncated to 15 and the buffer got 16 cycles. The self-checking bench ran with equal waits only.
      - serious
      - The counter is sized from the longest wait, and a wait that does not fit it, or a fast window longer than the buffer wait, stops the elaboration.
