@@ -17,7 +17,7 @@ set bus_pitch 1.0
 set bus_width 0.5
 set row_gap 1.5
 set spines {vss vdd inp inn out ibias en enb tail foldp foldn vbp vbn vcn vcp stage1 mirror zero fast fs_kick
-    fs_gate fs_cn fs_cp fs_cpx fs_cpd}
+    fs_gate fs_cn fs_cp fs_cpx fs_cpd vclamp}
 set row_x [expr {1.0 + [llength $spines] * $spine_pitch + 1.0}]
 set ports {inp inn out ibias en fast vdd vss}
 
@@ -223,7 +223,29 @@ foreach {net x index} [list vbp [expr {$resistor_x - $reach}] 1 ibias [expr {$re
     bus $net $y [list $x]
 }
 set extent_right [expr {$resistor_x + $reach + 2.0}]
-set y [expr {$resistor_y + 1.2 + $row_gap}]
+
+# clamp level resistor in three series segments above it, joined end to end
+# on metal1 so that the extractor sees one resistor
+set segment [expr {220.0 / 3}]
+set segment_x [expr {$row_x + $segment / 2.0 + 2.5}]
+set reach [expr {$segment / 2.0 + 1.0}]
+set left [expr {$segment_x - $reach}]
+set right [expr {$segment_x + $reach}]
+set segment_y {}
+for {set index 0} {$index < 3} {incr index} {
+    set y [expr {$resistor_y + 2.6 + $index * 2.0}]
+    place RCL[expr {$index + 1}] res_high_po_0p35 $segment_x $y 90 w 0.35 l $segment guard 0
+    lappend segment_y $y
+}
+lassign $segment_y y1 y2 y3
+rect metal1 [expr {$right - 0.115}] $y1 [expr {$right + 0.115}] $y2
+rect metal1 [expr {$left - 0.115}] $y2 [expr {$left + 0.115}] $y3
+via1 $left $y1
+bus vss $y1 [list $left]
+via1 $right $y3
+bus vclamp $y3 [list $right]
+set extent_right [expr {max($extent_right, $right + 2.0)}]
+set y [expr {$y3 + 1.0 + $row_gap}]
 
 # folding sinks in two series halves, interdigitated, and the nulling resistor
 set sink 19.36
@@ -266,6 +288,7 @@ set y [row $y psub {vbn stage1 en enb vss} {vss vbn vcp out enb vcn stage1} [lis
     {MOFFBN nfet_01v8 1 0.5 vbn enb vss} \
     {MOFFCN nfet_01v8 1 0.5 vcn enb vss} \
     {MOFFST nfet_01v8 1 0.5 stage1 enb vss} \
+    {MCLST nfet_01v8 1 1 stage1 stage1 out} \
     {tap vss}]]
 
 # fast start: rf bypass, kick and replica switches, extra vcn and vcp legs
@@ -298,11 +321,13 @@ set pmos_mirror {
 set fingers [pattern {
     T D A A A R A A A N A A T A R A A A C A A A R A T A A N A A A R A A A D T
 } $pmos_mirror 5 1]
-set y [row $y nwell {ibias vbp vdd fs_gate} {vdd tail ibias vbn vcn} [list {*}$fingers \
+set y [row $y nwell {ibias vbp vdd fs_gate} {vdd tail ibias vbn vcn vclamp} [list {*}$fingers \
     {MFSRC_1 pfet_01v8 5 1 vcn fs_gate vdd} \
     {MFSRC_2 pfet_01v8 5 1 vcn fs_gate vdd} \
     {MFSRC_3 pfet_01v8 5 1 vcn fs_gate vdd} \
     {MFSRC_4 pfet_01v8 5 1 vcn fs_gate vdd} \
+    {MCLREF_1 pfet_01v8 5 1 vclamp vbp vdd} \
+    {MCLREF_2 pfet_01v8 5 1 vclamp vbp vdd} \
     {tap vdd}]]
 
 # output load and power-down clamps
@@ -357,9 +382,12 @@ set lower {T D B B B B B B A A A A A A T A A A A A A B B B B B B D T}
 set lower_fingers [pattern $lower $pair 12.5 0.8]
 set upper_fingers [pattern $upper $pair 12.5 0.8]
 set y [expr {$y + 0.6}]
-set y [row $y well {inp inn tail} {tail foldp foldn} $lower_fingers]
+# input clamp, one finger at the end of each row, outside the dummies
+set clamp {{MCLAMP_1 pfet_01v8_lvt 12.5 0.8 foldp vclamp tail} {tap tail}}
+set y [row $y well {inp inn tail vclamp} {tail foldp foldn} [list {*}$lower_fingers {*}$clamp]]
 lassign $last_row well_x1 well_y1
-set y [row $y well {inp inn tail} {tail foldp foldn} $upper_fingers]
+lset clamp 0 0 MCLAMP_2
+set y [row $y well {inp inn tail vclamp} {tail foldp foldn} [list {*}$upper_fingers {*}$clamp]]
 lassign $last_row - - well_x2 well_y2
 rect nwell [expr {$well_x1 - 0.2}] $well_y1 [expr {$well_x2 + 0.2}] $well_y2
 set y [expr {$y + 0.6}]
