@@ -81,7 +81,7 @@ $(VENV)/ready: requirements.txt | build
 test: all venv
 	$(VENV)/bin/python -m pytest -q tests
 
-pulse: all venv
+pulse: netlists rtl layout venv
 	signoff sim signoff/bruinputmux.toml pulse --corner tt; status=$$?; cat $(PULSE_LOG); exit $$status
 
 # sweeps outside ci, recorded in doc/design_notes.rst

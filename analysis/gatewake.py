@@ -127,20 +127,20 @@ def check_wake(time, columns, edges, vdd, release, stop):
     return problems, latency
 
 
-def wakes(time, columns):
+def wakes(time, columns, offsets=OFFSETS_PS):
     vdd = float(np.max(columns["v(pd)"]))
     if not vdd > 0:
         raise MeasureError("pd never rises")
     releases = crossings(time, columns["v(pd)"], vdd / 2, "fall")
     sleeps = crossings(time, columns["v(pd)"], vdd / 2, "rise")
-    if len(releases) != len(OFFSETS_PS):
-        raise MeasureError(f"{len(releases)} releases of pd, expected {len(OFFSETS_PS)}")
+    if len(releases) != len(offsets):
+        raise MeasureError(f"{len(releases)} releases of pd, expected {len(offsets)}")
     edges = clock_edges(time, columns["v(clk)"], vdd)
     rising = np.array([edge for edge, kind in edges if kind])
     if len(rising) == 0:
         raise MeasureError("the clock never rises")
     results = []
-    for release, offset in zip(releases, OFFSETS_PS):
+    for release, offset in zip(releases, offsets):
         nearest = rising[np.argmin(np.abs(rising - release))]
         if abs(release - nearest - offset * 1e-12) > OFFSET_TOLERANCE:
             raise MeasureError(f"pd released {(release - nearest) * 1e12:.1f} ps from the clock edge, expected {offset} ps")
@@ -151,9 +151,23 @@ def wakes(time, columns):
     return results
 
 
+def run_offsets():
+    """The release offset that the row gives this run, which holds one wake-up, or all three for one record."""
+    value = os.environ.get("SIGNOFF_PD_OFFSET_PS")
+    if value is None:
+        return OFFSETS_PS
+    try:
+        offset = float(value)
+    except ValueError:
+        raise MeasureError(f"pd_offset_ps = {value!r} is not a number") from None
+    if offset not in OFFSETS_PS:
+        raise MeasureError(f"pd_offset_ps = {value} is none of {OFFSETS_PS}")
+    return (int(offset),)
+
+
 def main(folder):
     time, columns = read_wrdata(os.path.join(folder, "gatewake.txt"), COLUMNS)
-    results = wakes(time, columns)
+    results = wakes(time, columns, run_offsets())
     failures = 0
     latencies = []
     for offset, problems, latency in results:

@@ -172,3 +172,35 @@ def test_offsets_must_match_the_deck():
     columns["v(pd)"] = np.interp(time, late, columns["v(pd)"])
     with pytest.raises(MeasureError):
         gatewake.wakes(time, columns)
+
+
+def one_wake(wake):
+    """The record cut down to one wake-up, as a run of the row at one offset holds."""
+    time, columns = record()
+    keep = (time >= rising_edge(WAKE_CYCLES * wake + 2)) & (time <= rising_edge(WAKE_CYCLES * wake + 82))
+    return time[keep], {name: column[keep] for name, column in columns.items()}
+
+
+def test_one_wake_takes_its_offset_from_the_row(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PD_OFFSET_PS", "10")
+    write(tmp_path / "gatewake.txt", *one_wake(2))
+    gatewake.main(str(tmp_path))
+    output = capsys.readouterr().out
+    assert "wake-up at +10 ps" in output
+    assert "wake_failures = 0\n" in output
+    assert "bias_latency_min_cycles = 3\n" in output
+
+
+@pytest.mark.parametrize("offset", ["10", "5", "ten"])
+def test_row_offset_must_match_the_record(tmp_path, monkeypatch, offset):
+    monkeypatch.setenv("SIGNOFF_PD_OFFSET_PS", offset)
+    write(tmp_path / "gatewake.txt", *one_wake(0))
+    with pytest.raises(MeasureError):
+        gatewake.main(str(tmp_path))
+
+
+def test_one_wake_without_a_row_offset_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PD_OFFSET_PS", raising=False)
+    write(tmp_path / "gatewake.txt", *one_wake(1))
+    with pytest.raises(MeasureError):
+        gatewake.main(str(tmp_path))
