@@ -2,8 +2,8 @@
 
 module sequencer #(
     parameter int BIAS_WAIT = 14,
-    parameter int BUFFER_WAIT = 22,
-    parameter int FAST_WAIT = 9,
+    parameter int BUFFER_WAIT = 25,
+    parameter int FAST_WAIT = 12,
     parameter int SETTLE_WAIT = 4
 ) (
     input  logic       clk,

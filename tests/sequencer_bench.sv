@@ -3,8 +3,8 @@
 module sequencer_bench #(
     // waits of the timing table, in cycles; a second run overrides them
     parameter int BIAS_WAIT = 14,
-    parameter int BUFFER_WAIT = 22,
-    parameter int FAST_WAIT = 9,
+    parameter int BUFFER_WAIT = 25,
+    parameter int FAST_WAIT = 12,
     parameter int SETTLE_WAIT = 4
 );
 

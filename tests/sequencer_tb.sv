@@ -6,8 +6,8 @@ module sequencer_tb;
 
     // waits of the timing table, in cycles
     localparam int BIAS_WAIT = 14;
-    localparam int BUFFER_WAIT = 22;
-    localparam int FAST_WAIT = 9;
+    localparam int BUFFER_WAIT = 25;
+    localparam int FAST_WAIT = 12;
 
     logic       clk = 0;
     logic       rst_n = 1;

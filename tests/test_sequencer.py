@@ -93,7 +93,7 @@ def test_short_bias_run_catches_a_counter_sized_from_the_bias_wait(tmp_path):
 
 
 def test_a_fast_start_longer_than_the_buffer_wait_is_refused(tmp_path):
-    _, compiled = compile_image(tmp_path, ROOT, BENCH, ["-Psequencer_bench.FAST_WAIT=23"])
+    _, compiled = compile_image(tmp_path, ROOT, BENCH, ["-Psequencer_bench.FAST_WAIT=26"])
     assert compiled.returncode != 0
     assert "FAST_WAIT must lie within the buffer wait" in compiled.stdout + compiled.stderr
 
@@ -119,7 +119,7 @@ def test_bench_catches_a_fast_start_one_cycle_short(tmp_path):
 
 def test_timing_test_catches_waits_off_the_timing_table(tmp_path):
     copy = copy_rtl(tmp_path)
-    edit(copy / "rtl/sequencer.sv", "parameter int FAST_WAIT = 9,", "parameter int FAST_WAIT = 8,")
+    edit(copy / "rtl/sequencer.sv", "parameter int FAST_WAIT = 12,", "parameter int FAST_WAIT = 11,")
     output = simulate(tmp_path, copy, ["tests/sequencer_tb.sv"])
     assert "sequencer timing: PASS" not in output
     assert "fast start ends FAST_WAIT cycles after the buffer enable" in output

@@ -13,7 +13,7 @@ DELAY = 0.5e-9
 RELEASE = 1e-6
 BUFFER_EDGE = 30
 FAST_CYCLES = 9
-WAIT_CYCLES = 22
+WAIT_CYCLES = 25
 STOP = 10e-6
 
 # each line settles exponentially from en_buf: final value, step, time constant
