@@ -25,9 +25,10 @@ vtrack_top track_top 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save out pd ready clk en_buf fast sw0 xdut.xbuf.vbp xdut.xbuf.vcn xdut.xbuf.vcp
+save out pd ready clk en_bias en_buf fast pre sw0 xdut.xbuf.vbp xdut.xbuf.vcn xdut.xbuf.vcp
 tran 0.5n 10u
 wrdata wakeup.txt v(out) v(pd) v(ready)
 wrdata lines.txt v(clk) v(en_buf) v(fast) v(sw0) v(xdut.xbuf.vbp) v(xdut.xbuf.vcn) v(xdut.xbuf.vcp)
+wrdata controls.txt v(pd) v(en_bias) v(en_buf) v(fast) v(pre) v(sw0) v(ready) v(out)
 .endc
 .end

@@ -902,7 +902,7 @@ With ``fast`` low every switch is open and ``MFSRC``'s gate is at vdd. In power-
 
 A line has started once it stays within its band around its value at the end of the record. The bands are 2 mV for ``vbp``, 4 mV for ``vcn`` and 20 mV for ``vcp``, so that each line moves the output by a tenth of the 0.24 mV tolerance or less. The sensitivities come from a scratch deck of the buffer as a follower at 0.5 V with its bias cell, with currents of 0.2 to 4 uA stepped into each line at the three corners: 11.3 uV of output per mV of ``vbp`` (ff_hot), 5.3 uV per mV of ``vcn`` (ss_cold) and up to 0.9 uV per mV of ``vcp`` (ff_hot, 136 mV step). ``wakeup`` prints each line's slewing (against its value as ``fast`` falls), its start and its distance from its final value at the clock edge that ends the buffer's wait.
 
-The waits follow from these runs, in whole cycles of 62.5 ns. The bias wait is twice the bias cell's start from ``en_bias``, 0.422 us at ss_cold on the extracted cell (``signoff sim signoff/bruinputmux.toml startup --corner tt,ss_cold,ff_hot``; 0.276 us on its schematic), so 14 cycles. With ``fast`` held for the whole buffer wait, the lines slewed in 0.215, 0.431 and 0.182 us (``vbp``), 0.312, 0.558 and 0.217 us (``vcn``) and 0.368, 0.647 and 0.195 us (``vcp``) at tt, ss_cold and ff_hot. The window is 9 cycles (0.5625 us), which covers the slewing of ``vbp`` and ``vcn`` at every corner. ``vcp``, whose band is the widest, needs 85 ns more at ss_cold and finishes on ``MSRCP`` alone. With that window the slowest line starts at 0.667 us (``vcp`` at ff_hot), so the buffer wait is 22 cycles. The counts are the sequencer's parameters ``BIAS_WAIT``, ``FAST_WAIT`` and ``BUFFER_WAIT``.
+The waits follow from these runs, in whole cycles of 62.5 ns. The bias wait is twice the bias cell's start from ``en_bias``, 0.422 us at ss_cold on the extracted cell (``signoff sim signoff/bruinputmux.toml startup --corner tt,ss_cold,ff_hot``; 0.276 us on its schematic), so 14 cycles. With ``fast`` held for the whole buffer wait, the lines slewed in 0.215, 0.431 and 0.182 us (``vbp``), 0.312, 0.558 and 0.217 us (``vcn``) and 0.368, 0.647 and 0.195 us (``vcp``) at tt, ss_cold and ff_hot. The window is 9 cycles (0.5625 us), which covers the slewing of ``vbp`` and ``vcn`` at every corner. ``vcp``, whose band is the widest, needs 85 ns more at ss_cold and finishes on ``MSRCP`` alone. With that window the slowest line started at 0.667 us on the schematic (``vcp`` at ff_hot), which gave a buffer wait of 22 cycles. On the drawn buffer the lines are slower. With the 9-cycle window, ``vcn`` slewed for 0.614 us at ss_cold and finished on ``MSRCC`` alone, and started at 0.855 us, more than half of the 22-cycle wait. The window is therefore 12 cycles (0.75 us). With it and a buffer wait of 28 cycles (an RTL copy with those counts, ``wakeup`` at the three corners, buffer and bias extracted, clamps drawn), ``vbp``, ``vcn`` and ``vcp`` started at 0.241, 0.750 and 0.419 us at tt, 0.494, 0.780 and 0.735 us at ss_cold and 0.212, 0.750 and 0.216 us at ff_hot. ``vcn`` starts as ``fast`` falls, when its extra branch stops, except at ss_cold. The slowest start is 0.780 us, so the buffer wait is 25 cycles (1.5625 us). The counts are the sequencer's parameters ``BIAS_WAIT`` (14), ``FAST_WAIT`` (12) and ``BUFFER_WAIT`` (25).
 
 .. list-table:: Wake-up with the fast start (``signoff sim signoff/bruinputmux.toml wakeup --corner tt,ss_cold,ff_hot --schematic``)
    :header-rows: 1

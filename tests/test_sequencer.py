@@ -191,5 +191,5 @@ def test_bench_target_prints_both_runs(tmp_path):
     shutil.copytree(ROOT / "tests", copy / "tests", ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["make", "-s", "sequencer-bench"], cwd=copy, capture_output=True, text=True, check=True)
     assert re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE) == ["0", "0"], result.stdout
-    assert "waits 14, 22 (fast 9) and 4 cycles" in result.stdout
+    assert "waits 14, 25 (fast 12) and 4 cycles" in result.stdout
     assert "waits 5, 40 (fast 33) and 4 cycles" in result.stdout

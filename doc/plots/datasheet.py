@@ -142,6 +142,26 @@ def plot_wakeup(root, path):
     save(figure, path)
 
 
+def plot_wake_sequence(root, path):
+    folder = run_folder(root, "wakeup", "tt")
+    logic = ("v(pd)", "v(en_bias)", "v(en_buf)", "v(fast)", "v(pre)", "v(sw0)", "v(ready)")
+    time, columns = read_wrdata(os.path.join(folder, "controls.txt"), list(logic) + ["v(out)"])
+    release = crossings(time, columns["v(pd)"], 0.5 * max(columns["v(pd)"]), "fall")[0]
+    since = (time - release) * 1e6
+    figure, axes = plt.subplots(len(logic) + 1, 1, figsize=(6.4, 5.2), sharex=True,
+                                gridspec_kw={"height_ratios": [1] * len(logic) + [2.5]})
+    for row, name in enumerate(logic):
+        axes[row].plot(since, columns[name], color="black")
+        axes[row].set_ylabel(name[2:-1], rotation=0, ha="right", va="center")
+        axes[row].set_yticks([])
+    axes[-1].plot(since, columns["v(out)"], color="tab:red", label="out")
+    axes[-1].set_ylabel("V")
+    axes[-1].legend(fontsize=8, loc="lower right")
+    axes[-1].set_xlabel("time from pd falling (us), channel 0 at 0.75 V, tt")
+    axes[-1].set_xlim(-0.3, 3.5)
+    save(figure, path)
+
+
 def plot_timing(root, path):
     folder = run_folder(root, "settle", "tt")
     time, columns = read_wrdata(os.path.join(folder, "settle.txt"), settle.COLUMNS)
@@ -199,6 +219,7 @@ def main(root, output):
     plot_inl(os.path.join(root, "corners"), os.path.join(output, "inl.png"))
     plot_pulse(os.path.join(root, "corners"), os.path.join(output, "pulse.png"))
     plot_wakeup(os.path.join(root, "corners"), os.path.join(output, "wakeup.png"))
+    plot_wake_sequence(os.path.join(root, "corners"), os.path.join(output, "wake_sequence.png"))
     plot_spectrum(os.path.join(root, "fft"), os.path.join(output, "spectrum.png"))
 
 
