@@ -16,7 +16,7 @@ Block diagram
                     vpre --- precharge ---+               |    +----------+   |
                                                           +-------------------+
     bias (beta multiplier, start-up) ---------> ibias
-    sequencer (clk, rst_n, pd, sel[2:0]) -----> sw[7:0], pre, en_bias, en_buf, ready
+    sequencer (clk, rst_n, pd, sel[2:0]) -----> sw[7:0], pre, en_bias, en_buf, fast, ready
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,11 @@ The figure shows a change from channel 0 at 0.25 V to channel 1 at 0.75 V at tt 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``pd`` high, or ``rst_n`` low, opens every switch and clears ``pre``, ``en_buf``, ``en_bias`` and ``ready`` at once, with no clock edge. It also clears the sequencer's state and its record of the connected channel, and the sequencer then stops its own clock with an integrated clock gate (sky130_fd_sc_hd__dlclkp) that sits at the ``clk`` pin. After ``pd`` falls, the release passes a two-flop synchroniser, ``en_bias`` rises, and 32 cycles (2 us) later ``en_buf`` rises. From the next falling edge ``pre`` holds ``muxo`` at ``vpre``, because a floating ``muxo`` would be pulled to a rail by the input pair's gate capacitance. The sequencer waits 32 more cycles for the buffer's filtered bias lines and then connects the requested channel as in a change, even when ``sel`` has not changed since power-down.
+``pd`` high, or ``rst_n`` low, opens every switch and clears ``pre``, ``fast``, ``en_buf``, ``en_bias`` and ``ready`` at once, with no clock edge. It also clears the sequencer's state and its record of the connected channel, and the sequencer then stops its own clock with an integrated clock gate (sky130_fd_sc_hd__dlclkp) that sits at the ``clk`` pin. After ``pd`` falls, the release passes a two-flop synchroniser, ``en_bias`` rises, and 14 cycles later ``en_buf`` and ``fast`` rise. For the 12 cycles that ``fast`` is high, the buffer's filtered bias lines (``vbp``, ``vcn`` and ``vcp``) are driven by extra branches that end at the lines' own operating points. From the next falling edge ``pre`` holds ``muxo`` at ``vpre``, because a floating ``muxo`` would be pulled to a rail by the input pair's gate capacitance. The sequencer waits 25 cycles from ``en_buf`` and then connects the requested channel as in a change, even when ``sel`` has not changed since power-down.
+
+.. image:: plots/wake_sequence.png
+
+The figure shows a wake-up at tt with channel 0 at 0.75 V (``wakeup`` bench, buffer and bias extracted, other cells schematic).
 
 Electrical characteristics
 --------------------------

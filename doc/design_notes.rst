@@ -928,7 +928,33 @@ The waits follow from these runs, in whole cycles of 62.5 ns. The bias wait is t
      - 0.024, 0.024, 0.91
      - 0.012, 0.010, 1.13
 
-``settle`` at the three corners on the schematic gives the same figures with and without the fast start (81.07, 112.28 and 75.21 ns, ``ready_error_mv`` of 0.018, 0.028 and 0.015 mV, ``precharge_error_mv`` of 3.65, 6.50 and 1.60 mV, against 81.07, 112.27 and 75.20 ns, 0.018, 0.028 and 0.015 mV and 3.64, 6.48 and 1.60 mV before). The buffer's old layout no longer matches its schematic, so every figure of this section is on the schematic buffer.
+.. list-table:: Wake-up with the shipped waits (``signoff sim signoff/bruinputmux.toml wakeup --corner tt,ss_cold,ff_hot``, buffer and bias extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Wake-up to 0.24 mV, us (5 max, 3 aimed at)
+     - 2.835
+     - 2.843
+     - 2.824
+   * - ``ready_error_mv`` after wake-up (0.24 max)
+     - 0.019
+     - 0.026
+     - 0.020
+   * - Start of ``vbp``, ``vcn``, ``vcp``, us
+     - 0.241, 0.750, 0.419
+     - 0.494, 0.780, 0.735
+     - 0.212, 0.750, 0.216
+   * - Error as the buffer's wait ends, ``vbp``, ``vcn``, ``vcp``, mV
+     - 0.058, 0.382, 0.631
+     - 0.065, 0.330, 0.403
+     - 0.167, 0.061, 1.620
+
+Wake-up now takes 2.84 us at worst against the 3 us aim. Nearly all of it is counted in clock cycles, so a clock 5% slow would take it to 2.99 us.
+
+The schematic table above was taken before the drawn buffer gained its clamps and fast start. ``settle`` at the three corners on the schematic gives the same figures with and without the fast start (81.07, 112.28 and 75.21 ns, ``ready_error_mv`` of 0.018, 0.028 and 0.015 mV, ``precharge_error_mv`` of 3.65, 6.50 and 1.60 mV, against 81.07, 112.27 and 75.20 ns, 0.018, 0.028 and 0.015 mV and 3.64, 6.48 and 1.60 mV before). The buffer's old layout no longer matches its schematic, so every figure of this section is on the schematic buffer.
 
 The sequencer's wait counter is sized from the longest of the bias, buffer and settling waits. A wait that does not fit it, or a fast window longer than the buffer wait, stops the elaboration with an ``$error``. ``make sequencer-bench`` compiles the self-checking bench twice, with the shipped waits and with a bias wait of 5, a buffer wait of 40 and a window of 33 cycles, and both runs print ``failures``. Both read 0, and the reset test 0 unknown outputs. The routed sequencer (``flow/run``) has setup slacks of 16.43 and 17.88 ns and hold slacks of 0.677 and 0.206 ns at the slow and fast corners, with no DRC errors and no antenna violations.
 

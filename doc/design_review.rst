@@ -183,13 +183,13 @@ The drawn core was reviewed with the buffer and the bias cell extracted, by simu
    * - 28
      - Wake-up took 4.37 to 4.42 us against 5 us, all of it fixed waits: 32 cycles for the bias, which starts in 0.42 us at worst, and 32 for the buffer's filtered bias lines. A clock 12% slow would take 4.9 us.
      - minor
-     - The waits are twice the measured starts in whole cycles: 14 cycles for the bias (0.422 us at ss_cold, extracted) and 22 for the buffer (its slowest line starts at 0.667 us with the fast start). Wake-up is 2.60 to 2.63 us at 16 MHz, and a clock 12% slow would stretch it to about 2.9 us.
-     - ``wakeup`` at every corner under ``wakeup`` (5 us) and ``ready_error_wakeup`` (0.24 mV): 2.632 us and 0.017 mV at worst on the schematic buffer. ``wakeup`` prints each line's start. ``timing`` checks the waits of the timing table.
+     - The waits are twice the measured starts in whole cycles: 14 cycles for the bias (0.422 us at ss_cold, extracted) and 25 for the buffer (its slowest line, ``vcn`` at ss_cold, starts at 0.780 us on the extracted buffer with a 12-cycle fast start). Wake-up is 2.82 to 2.84 us at 16 MHz, and a clock 5% slow would stretch it to 2.99 us.
+     - ``wakeup`` at every corner under ``wakeup`` (5 us) and ``ready_error_wakeup`` (0.24 mV): 2.843 us and 0.026 mV at worst, buffer and bias extracted. ``wakeup`` prints each line's start. ``timing`` checks the waits of the timing table.
    * - 29
      - Only ``vbp`` sat behind the filter resistor. ``vcn`` and ``vcp`` on their 1.8 pF capacitors, fed by 2.2 and 5 uA, need 0.7 to 0.85 us after ``vbp`` has moved, so a bypass of the resistor alone would leave about 4.1 us of wake-up.
      - serious
-     - Every line starts fast while the sequencer's ``fast`` is high (9 cycles from ``en_buf``): ``RF`` is shorted, low-threshold devices gated by ``vcn`` pull ``vbp`` and ``vcp`` down until ``vcn`` rises, and switched copies run the ``vcn`` branch at five times and the ``vcp`` branch at twice its current with the same operating point. With ``fast`` low every new device is off, and in power-down nothing of them conducts.
-     - ``wakeup`` prints each line's slewing, start and distance from its final value as the buffer's wait ends (``vbp_error_mv``, ``vcn_error_mv``, ``vcp_error_mv``): at most 0.024, 0.045 and 1.13 mV at the three corners, within the bands of 2, 4 and 20 mV that move the output by a tenth of 0.24 mV.
+     - Every line starts fast while the sequencer's ``fast`` is high (12 cycles from ``en_buf``): ``RF`` is shorted, low-threshold devices gated by ``vcn`` pull ``vbp`` and ``vcp`` down until ``vcn`` rises, and switched copies run the ``vcn`` branch at five times and the ``vcp`` branch at twice its current with the same operating point. With ``fast`` low every new device is off, and in power-down nothing of them conducts.
+     - ``wakeup`` prints each line's slewing, start and distance from its final value as the buffer's wait ends (``vbp_error_mv``, ``vcn_error_mv``, ``vcp_error_mv``): at most 0.167, 0.382 and 1.62 mV at the three corners (extracted), within the bands of 2, 4 and 20 mV that move the output by a tenth of 0.24 mV.
    * - 30
      - The wait counter was sized from ``BIAS_WAIT`` alone, so with a bias wait of 16 and a buffer wait of 48 the compare value 47 was truncated to 15 and the buffer got 16 cycles. The self-checking bench ran with equal waits only.
      - serious

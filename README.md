@@ -10,7 +10,7 @@ bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on
                  vpre --- precharge ---+               |    +----------+   |
                                                        +-------------------+
  bias (beta multiplier, start-up) ---------> ibias
- sequencer (clk, rst_n, pd, sel[2:0]) -----> sw[7:0], pre, en_bias, en_buf, ready
+ sequencer (clk, rst_n, pd, sel[2:0]) -----> sw[7:0], pre, en_bias, en_buf, fast, ready
 ```
 
 Results
@@ -72,7 +72,7 @@ A channel change starts at the rising edge n of `clk` at which `sel` differs fro
 
 A request that arrives before connect replaces the pending one, and the channel requested at the connecting edge is the one that closes, because `muxo` is precharged whichever channel follows. A request that arrives after connect starts a new change at the next rising edge.
 
-`pd` high (or `rst_n` low) opens every switch, clears `pre`, `en_buf`, `en_bias` and `ready` asynchronously, and stops the sequencer's clock at its clock gate. After `pd` falls, the release passes a two-flop synchroniser, `en_bias` rises, and 32 cycles (2 us) later `en_buf` rises. From the first falling clock edge after that, `pre` holds `muxo` at `vpre`, so that `muxo` never floats while the buffer is on. The buffer's filtered bias lines need about 2 us to settle, so the sequencer waits 32 more cycles, and then the requested channel is connected as in a change: `pre` falls at n + 1.5 and the switch closes at n + 2. At 16 MHz the output is within 0.24 mV 4.37 to 4.42 us after `pd` falls (the wake-up row above).
+`pd` high (or `rst_n` low) opens every switch, clears `pre`, `fast`, `en_buf`, `en_bias` and `ready` asynchronously, and stops the sequencer's clock at its clock gate. After `pd` falls, the release passes a two-flop synchroniser, `en_bias` rises, and 14 cycles later `en_buf` and `fast` rise together. While `fast` is high (12 cycles, 0.75 us) the buffer starts its filtered bias lines with extra current. From the first falling clock edge after `en_buf` rises, `pre` holds `muxo` at `vpre`, so that `muxo` never floats while the buffer is on. The sequencer waits 25 cycles from `en_buf`, twice the slowest line's start, and then the requested channel is connected as in a change: `pre` falls at n + 1.5 and the switch closes at n + 2. At 16 MHz the output is within 0.24 mV 2.82 to 2.84 us after `pd` falls, within the 3 us aimed at (the wake-up row above).
 
 Ports
 -----
