@@ -75,6 +75,42 @@ Pins
      - supply
      - 1.62 to 1.98 V
 
+Absolute maximum ratings
+------------------------
+
+The ratings are the conditions that were simulated. Nothing beyond them was simulated, and no ESD strike was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 15 35
+
+   * - Parameter
+     - Min
+     - Max
+     - Conditions
+   * - ``vdd`` to ``vss``
+     - 0
+     - 1.98
+     - V
+   * - ``in0`` to ``in7``, connected channel
+     - vss - 0.3
+     - vdd + 0.3
+     - V, from a source of 10 kOhm or more; below 0.05 V the connected case was not simulated (below)
+   * - ``in0`` to ``in7``, off channel
+     - vss - 0.3
+     - vdd + 0.3
+     - V, from a source of 10 kOhm or more
+   * - ``vpre``, ``clk``, ``rst_n``, ``pd``, ``sel[2:0]``
+     - vss
+     - vdd
+     - V
+   * - Operating temperature
+     - -40
+     - 85
+     - C
+
+A connected channel below ground was not simulated, because ngspice stops once the kit's pin diode passes 0.1 V of forward bias (``doc/design_notes.rst``). The buffer alone recovers from a -0.3 V input (design notes).
+
 Operation
 ---------
 
