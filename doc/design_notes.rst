@@ -853,18 +853,22 @@ Clamp level against INL
    ``MCLAMP``'s leakage near a 0.75 V input bends the top of the range. On the buffer alone (operating points from 0.25 to 0.75 V, endpoint INL), a 10 um clamp at 0.89, 0.79 and 0.98 V gave 114, 609 and 35 uV at tt, ss_cold and ff_hot, against 1.9, 7.2 and 10.0 uV without a clamp. At 1.14, 1.00 and 1.26 V (30 um) it gave 1.5, 4.3 and 10.1 uV, so ``RCL`` went to 220 um.
 
 Precharge error after an overload
-   Three designs were simulated with the ``overload`` bench (the first two with a 16 um series switch and the bottom channel at 0.1 V, in copies of the bench's run deck):
+   Four designs were simulated with the ``overload`` bench (the first two with a 16 um series switch and the bottom channel at 0.1 V, in copies of the bench's run deck):
 
-   #. Clamp at 1.14, 1.00 and 1.26 V (this design): -23.5, -23.6 and -15.8 mV at tt, ss_cold and ff_hot.
+   #. Clamp at 1.14, 1.00 and 1.26 V (this design): -23.5, -23.6 and -15.8 mV at tt, ss_cold and ff_hot on the schematic. With the buffer extracted, ``signoff sim signoff/bruinputmux.toml overload --corner tt,ss_cold,ff_hot`` gives -27.6, -29.9 and -18.3 mV after the top change and 8.1, 40.9 and 2.9 mV after the bottom one.
    #. Clamp at 0.99, 0.87 and 1.09 V (``RCL`` 190 um, 30 um clamp), output resting at 1.17, 1.01 and 1.30 V: -26.9, -28.5 and -15.5 mV, with 313 uV of INL on the buffer alone at ss_cold. Rejected.
    #. Clamp at 0.79, 0.70 and 0.87 V (``RCL`` 150 um, 100 um clamp), output resting at 0.86, 0.76 and 0.95 V: -10.0, -10.2 and -6.4 mV, but the clamp then bends the range itself (6.5, 21.9 and 2.3 mV of INL on the buffer alone). Rejected.
+   #. A slew boost. A small comparator pair on ``inp`` and ``inn`` (pfet_01v8_lvt 12.5/0.8, with a copy of ``MCLAMP``) on a tail from ``vbp`` drives two diodes past sinks from ``vcn`` that take 62% and 75% of its tail, so neither side acts in an ordinary change. A large falling error pushes current into ``zero`` through a 40/0.35 pfet, and a large rising one pulls ``zero`` down and pushes into ``out`` through a 30/0.35 pfet. On the schematic the precharge error was -0.2/3.3, -0.8/3.5 and 0.1/1.4 mV (top/bottom change at tt, ss_cold and ff_hot). The first layout gave -44.7/7.3, -30.2/42.3 and 29.0/2.6 mV (note "Boost nets coupled along full-height spines" below). With that fixed and the comparator at four times its current (a tail of a sixth of ``MTAIL``), the extracted buffer gave -1.0/7.6, -20.5/39.7 and 1.0/2.4 mV, with overload settling of 122, 151 and 108 ns against 113, 114 and 104 ns without the boost. At ss_cold the bottom change is not helped at all: ``boost_n`` peaks at 0.32 V, below the threshold of the rise mirror, while the comparator's tail climbs with ``out`` to within 0.35 V of the 1.62 V supply, where its current source leaves saturation (seen in the node voltages, not isolated in a run of its own). The boost was not kept, because the row stays missed at ss_cold by the same margin, settling after an overload at ss_cold is 29% slower than an ordinary change, and it adds 16 uA and 26 devices.
 
-   After ``pre`` falls, the floating ``muxo`` follows the tail through the pair's gate capacitance, by about half to 0.85 of what the output still moves, so the output must be within about 10 mV of ``vpre`` when ``pre`` falls. From 1.0 V it needs 80 ns to get there at ss_cold, and 57 ns even from 0.75 V. When ``MINN`` turns off, the idle fold's poly sink feeds the cascode only 25 uA at ss_cold, which slews the output at about 9 V/us. The architecture's budget of 12.5 V/us for this recovery needs more fold current, a change to the buffer's core and its noise, so the row stays on the pending list.
+   After ``pre`` falls, the floating ``muxo`` follows the tail through the pair's gate capacitance, by about half to 0.85 of what the output still moves, so the output must be within about 10 mV of ``vpre`` when ``pre`` falls. From 1.0 V it needs 80 ns to get there at ss_cold, and 57 ns even from 0.75 V. When ``MINN`` turns off, the idle fold's poly sink feeds the cascode only 25 uA at ss_cold, which slews the output at about 9 V/us. After the bottom change from 0.05 V the output must rise 0.45 V into the 2 pF sampling capacitor, which the output stage's load current does at about 7 V/us at ss_cold on the extracted buffer. The architecture's budget of 12.5 V/us for this recovery needs more current in the folds and the output stage, a change to the buffer's core and its noise, so the row stays on the pending list.
+
+Boost nets coupled along full-height spines
+   The slew boost's first layout gave a precharge error of -44.7 mV at tt, against -0.2 mV on the schematic. Every metal3 spine ran the full height of the cell, and the boost's four nets sat side by side at the right of the spine list, next to ``vclamp``. Extraction gave each 86 to 96 fF, with 31 fF between ``boost_p`` and ``boost_n``, 28 fF between the push and rise gates and 17 fF from ``boost_p`` to ``vclamp``. In copies of the schematic run, the couplings alone moved the error to 18.1 mV and the loads alone to -23.3 mV, because ``boost_p`` then rose in 40 ns instead of 8 ns and the push came late and overshot. In the boost's layout each spine was then cut to run only between the rows that it joins, and a port's spine on to its label, which left the boost's nets at 35 to 49 fF. That layout is not in the project (attempt 4 above).
 
 Input below ground saturated stage1
    On the buffer alone, driven from an ideal source that steps to 0.5 V, ``stage1`` rises to vdd at a -0.3 V input, and the output needs 154, 192 and 114 ns to come within 10 mV at tt, ss_cold and ff_hot, against 40, 52 and 31 ns from 0.25 V. With ``MCLST`` it needs 94, 121 and 64 ns. Its leakage at ff_hot raises the output by 22 uV at a 0.25 V input, which is why ``chanoffset`` reads 0.042 mV there. Wider or longer clamps were weaker or leaked more (1/2: 106 ns at tt and 17 uV). The bench cannot connect a channel below -0.1 V, so this case has no row.
 
-Not run: ``supply`` and ``wakeup``, the crossings and mismatch sweeps, and any bench on an extracted buffer, since the buffer's layout does not yet have the clamps.
+Not run: the crossings and mismatch sweeps with the clamps.
 
 Fast start and wake-up timing
 -----------------------------
