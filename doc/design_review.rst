@@ -173,8 +173,8 @@ The drawn core was reviewed with the buffer and the bias cell extracted, by simu
    * - 26
      - After an overloaded channel the output must come back 1.1 to 1.5 V while ``pre`` is high, at 6.4 to 19 V/us, which takes 60 to 170 ns against 62.5 ns of precharge. The pair then drags the floating ``muxo`` 22 to 115 mV from ``vpre`` before connect.
      - serious
-     - Partly mended: the clamp bounds the excursion to 1.15 to 1.49 V. The output is still 23 to 105 mV from ``vpre`` when ``pre`` falls, because the buffer slews about 9 V/us at ss_cold. Meeting the row needs about 12.5 V/us, that is, more current in the folds.
-     - ``overload.precharge_error_mv`` under the project's row ``overload_precharge_error`` (10 mV), missed at -23.5, -23.6 and -15.8 mV and on the pending list, with three attempts in the design notes.
+     - Partly mended: the clamp bounds the excursion to 1.15 to 1.49 V. The output is still moving when ``pre`` falls, because the buffer slews about 9 V/us down and, into the sampling capacitor, 7 V/us up at ss_cold. A slew boost from a comparator pair on the inputs met the row at tt and ff_hot on the extracted buffer but not at ss_cold, where its rising side does not act, and slowed settling after an overload by 29% there, so it was not kept. Meeting the row needs about 12.5 V/us, that is, more current in the folds and the output stage.
+     - ``overload.precharge_error_mv`` under the project's row ``overload_precharge_error`` (10 mV), missed at -27.6, 40.9 and -18.3 mV (tt, ss_cold, ff_hot, extracted) and on the pending list, with four attempts in the design notes and in the row's out-of-reach records.
    * - 27
      - An off channel at -0.3 V through 10 kOhm moves the output of a channel converting 0.5 V by -10.3 mV at ff_hot, because the off nfet_01v8_lvt's source falls below its grounded gate.
      - serious
