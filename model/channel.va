@@ -33,10 +33,13 @@ module channel_switch(a, b, ctrl);
     parameter real k = 10e-3 from (0:inf);
     parameter real vt = 0.5;
     parameter real slope = 0.03 from (0:inf);
-    parameter real c_channel = 0 from [0:inf);
+    parameter real c_charge_a = 0 from [0:inf);
+    parameter real v_charge_a = 0.5;
+    parameter real c_charge_b = 0 from [0:inf);
+    parameter real v_charge_b = 0.5;
     parameter real g_off = 1e-12 from [0:inf);
 
-    real v_channel, overdrive, drive;
+    real v_channel, overdrive, drive, charge_a, charge_b;
 
     analog begin
         // overdrive made smooth, so the switch opens and closes with its control voltage
@@ -45,10 +48,13 @@ module channel_switch(a, b, ctrl);
         drive = slope * ln(1 + exp(overdrive / slope));
         I(a, b) <+ (k * drive + g_off) * V(a, b);
 
-        // channel charge taken from both sides as the switch closes
-        I(a) <+ ddt(-0.5 * c_channel * drive);
-        I(b) <+ ddt(-0.5 * c_channel * drive);
-        I(ctrl) <+ ddt(c_channel * drive);
+        // charge given to each side as the switch closes: the channel's own, the middle node
+        // emptying from its off level and the dummy's, each falling linearly with the level
+        charge_a = c_charge_a * slope * ln(1 + exp((V(ctrl) - v_channel - v_charge_a) / slope));
+        charge_b = c_charge_b * slope * ln(1 + exp((V(ctrl) - v_channel - v_charge_b) / slope));
+        I(a) <+ ddt(-charge_a);
+        I(b) <+ ddt(-charge_b);
+        I(ctrl) <+ ddt(charge_a + charge_b);
     end
 endmodule
 

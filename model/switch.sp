@@ -37,12 +37,11 @@ xmux mux mux mux mux mux mux mux mux mux muxo 0 0 0 0 0 0 0 0 0 vdd 0 bruinputmu
 vmux mux 0 0.5
 vmuxo muxo 0 dc 0.5 ac 1
 
-* channel switch control, on and off, both sides held at mid-range
-xgateon mid mid gateon vdd 0 bruinputmux_tgate
-vgateon gateon 0 dc {vdd} ac 1
-xgateoff mid mid gateoff vdd 0 bruinputmux_tgate
-vgateoff gateoff 0 dc 0 ac 1
-vmid mid 0 0.5
+* charge that the channel switch gives each side as it closes, both sides held at the level
+xcharge chargea chargeb chargeon vdd 0 bruinputmux_tgate
+vchargeon chargeon 0 pwl(0 0 10n 0 10.2n {vdd})
+vchargea chargea 0 0.5
+vchargeb chargeb 0 0.5
 
 .control
 let levels = vector(3) * 0.25 + 0.25
@@ -72,10 +71,20 @@ while index < 3
   let index = index + 1
 end
 
-* the channel's own capacitance is what the control sees on and not off
-ac lin 1 1meg 1meg
-let con = abs(imag(i(vgateon))) / (2 * pi * 1meg)
-let coff = abs(imag(i(vgateoff))) / (2 * pi * 1meg)
-echo block gate on $&con off $&coff
+* the middle node, held near vdd while off, empties into both sides as the switch closes
+let index = 0
+while index < 3
+  let level = levels[index]
+  alter vchargea dc = $&level
+  alter vchargeb dc = $&level
+  tran 10p 40n
+  let chargea = integ(i(vchargea))
+  let chargeb = integ(i(vchargeb))
+  meas tran closea find chargea at=35n
+  meas tran closeb find chargeb at=35n
+  echo block charge level $&level a $&closea b $&closeb
+  setplot const
+  let index = index + 1
+end
 .endc
 .end
