@@ -19,6 +19,10 @@ LEVELS = (0.25, 0.5, 0.75)
 STEP_TIME = 200.1e-9
 STEP_FINAL = 990e-9
 STEP_WINDOW = 400e-9
+STEP_EDGE = 0.2e-9
+CHANGE_STEPS = ((5200.1e-9, 0.5, 0.75), (7200.1e-9, 0.5, 0.25))
+CHANGE_WINDOW = 300e-9
+INTEGRATION_STEP = 0.25e-9
 NOISE_STEP = 250e-9
 
 
@@ -116,6 +120,17 @@ def fit_switch(levels, resistances, vdd):
     return {"k": float(k), "vt": float(vdd - intercept / k)}
 
 
+def fit_charge(levels, charges, vdd):
+    """Capacitance and threshold of a charge that falls linearly with the level, c * (vdd - level - v)."""
+    if len(levels) < 2 or len(levels) != len(charges):
+        raise MeasureError("a charge fit needs two or more levels")
+    slope, intercept = np.polyfit(levels, charges, 1)
+    if slope >= 0:
+        raise MeasureError("switch charge does not fall with its level")
+    c = -slope
+    return {"c": float(c), "v": float(vdd - intercept / c)}
+
+
 def fit_capacitance(levels, values):
     """Capacitance at mid-range and its slope in F/V, from values at the ends and the middle."""
     if list(levels) != list(LEVELS) or len(values) != 3:
@@ -207,6 +222,56 @@ def fit_follower(times, response, gain, r_out, first):
     return {"ugf": ugf, "f_zero": zero, "f2": second, "f3": third}, rms
 
 
+def refine_follower(follower, buffer, small, changes):
+    """Fit the follower again on its small step and its 0.25 V steps together, with slewing.
+
+    follower is the linear fit to the small step, which starts the search. Returns the fitted
+    values and the rms of each record, as a fraction of its step.
+    """
+    records = [small] + list(changes)
+    names = ("ugf", "f_zero", "f2", "f3")
+    point = np.log([follower[name] for name in names])
+    low, high = point - 1.5, point + 1.5
+
+    def residuals(points):
+        rows = []
+        for record in records:
+            size = record["after"] - record["before"]
+            simulated = follower_transient(np.exp(points), buffer, record["times"], record["before"], record["after"])
+            rows.append((simulated - record["response"]) / abs(size))
+        return rows
+
+    def total(points):
+        return np.sum(np.concatenate(residuals(points), axis=1) ** 2, axis=1)
+
+    current = total(point[None, :])[0]
+    damping = 1e-2
+    for _ in range(40):
+        shifted = point + np.vstack([np.zeros(len(point)), 1e-4 * np.eye(len(point))])
+        stacked = np.concatenate(residuals(shifted), axis=1)
+        jacobian = ((stacked[1:] - stacked[0]) / 1e-4).T
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ stacked[0]
+        dampings = damping * np.array([0.1, 1.0, 10.0, 100.0])
+        trials = np.array([np.clip(point - np.linalg.solve(normal + value * np.diag(np.diag(normal)), gradient), low, high)
+                           for value in dampings])
+        costs = total(trials)
+        best = int(np.argmin(costs))
+        if costs[best] >= current:
+            damping *= 1e3
+            if damping > 1e6:
+                break
+            continue
+        done = current - costs[best] < 1e-6 * current
+        point, current, damping = trials[best], costs[best], dampings[best] / 3
+        if done:
+            break
+    rms = [float(np.sqrt(np.mean(row[0] ** 2))) for row in residuals(point[None, :])]
+    if not rms[0] < 0.02 or not max(rms[1:]) < 0.05:
+        raise MeasureError(f"the follower's steps are fitted only to {', '.join(f'{value:.3g}' for value in rms)} of each step rms")
+    return dict(zip(names, (float(value) for value in np.exp(point)))), rms
+
+
 def step_response(time, columns):
     """Normalised response of the follower to the block run's 20 mV step, on a 0.5 ns grid."""
     before = value_at(time, columns["v(out)"], STEP_TIME - 1e-9)
@@ -218,11 +283,74 @@ def step_response(time, columns):
     return times, response
 
 
+def step_record(time, columns, start, before, after, window):
+    """The follower's output less its level before the step, on a 0.5 ns grid from the input edge."""
+    if start + window > time[-1]:
+        raise MeasureError(f"the step record ends before {start + window:g} s")
+    level = value_at(time, columns["v(out)"], start - 1e-9)
+    moved = value_at(time, columns["v(out)"], start + window) - level
+    if not 0.8 < moved / (after - before) < 1.2:
+        raise MeasureError(f"the follower moved {moved:.3g} V for a {after - before:g} V step at {start:g} s")
+    times = np.arange(0, int(window / 0.5e-9) + 1) * 0.5e-9
+    return {"times": times, "before": before, "after": after,
+            "response": np.interp(start + times, time, columns["v(out)"]) - level}
+
+
+def follower_transient(values, buffer, times, before, after, load=LOAD, c_stage=1e-12):
+    """Output of the model's follower, less its level before, for an input step at time 0.
+
+    Each row of values holds ugf, f_zero, f2 and f3; buffer holds gain, r_out, offset and the
+    slew rates. The equations are those of channel_buffer with its load, integrated by the
+    fourth-order Runge-Kutta method, for every row at once.
+    """
+    values = np.atleast_2d(values)
+    ugf, zero, second, third = (2 * math.pi * values.T)
+    scale = c_stage * 0.5 * (buffer["slew_up"] + buffer["slew_down"])
+    spread_limit = 0.5 * c_stage * (buffer["slew_up"] - buffer["slew_down"])
+    gm = ugf * c_stage
+    v_lin = scale / gm
+    leak = gm / buffer["gain"]
+    output = 1 / (buffer["r_out"] * load)
+
+    def source(when):
+        return before + (after - before) * min(max(when / STEP_EDGE, 0.0), 1.0)
+
+    def slope(when, state):
+        stage1, stage2, stage3, out = state
+        error = source(when) + buffer["offset"] - out
+        limit = scale + spread_limit * np.tanh(error / 0.01)
+        rate1 = (limit * np.tanh(error / v_lin) - stage1 * leak) / c_stage
+        rate2 = second * (stage1 - stage2 + rate1 / zero)
+        rate3 = third * (stage2 - stage3)
+        return np.array([rate1, rate2, rate3, output * (stage3 - out)])
+
+    # settled before the edge, with the first stage's current feeding its own leak
+    level = before + buffer["offset"] * np.ones(len(values))
+    error = np.zeros(len(values))
+    for _ in range(3):
+        limit = scale + spread_limit * np.tanh(error / 0.01)
+        error = v_lin * np.arctanh((level - error) * leak / limit)
+    start = level - error
+    state = np.array([start] * 4)
+    now = times[0]
+    record = [state[3].copy()]
+    for target in times[1:]:
+        while now < target - 1e-15:
+            step = min(INTEGRATION_STEP, target - now)
+            k1 = slope(now, state)
+            k2 = slope(now + step / 2, state + step / 2 * k1)
+            k3 = slope(now + step / 2, state + step / 2 * k2)
+            k4 = slope(now + step, state + step * k3)
+            state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            now += step
+        record.append(state[3].copy())
+    return np.array(record).T - start[:, None]
+
+
 def block_runs(corner):
     """Simulate the switch, pad, mux and buffer at the corner and fit the model's parameters."""
     switch_text = run(transistor_deck(os.path.join(ROOT, "model", "switch.sp"), corner), "blocks_switch", corner.folder)
     rows = block_lines(switch_text, "level")
-    gate = block_lines(switch_text, "gate")[0]
     levels = [row["level"] for row in rows]
 
     def pick(name):
@@ -231,6 +359,11 @@ def block_runs(corner):
     c_pin, c_pin_slope = fit_capacitance(levels, pick("cpin"))
     total, total_slope = fit_capacitance(levels, pick("cchannel"))
     c_mux, _ = fit_capacitance(levels, pick("cmux"))
+    charges = block_lines(switch_text, "charge")
+    if [row["level"] for row in charges] != levels:
+        raise MeasureError(f"switch charges expected at {levels}")
+    side_a = fit_charge(levels, [row["a"] for row in charges], corner.vdd)
+    side_b = fit_charge(levels, [row["b"] for row in charges], corner.vdd)
 
     buffer_text = run(transistor_deck(os.path.join(ROOT, "model", "buffer.sp"), corner), "blocks_buffer", corner.folder)
     loop = block_lines(buffer_text, "loop")[0]
@@ -243,7 +376,11 @@ def block_runs(corner):
     slew = block_lines(step_text, "slew")[0]
     time, columns = read_wrdata(os.path.join(corner.folder, "step.txt"), ["v(out)", "v(in)"])
     times, response = step_response(time, columns)
-    follower, fit_rms = fit_follower(times, response, loop["gain"], r_out, loop["ugf"])
+    linear, _ = fit_follower(times, response, loop["gain"], r_out, loop["ugf"])
+    fixed = {"gain": loop["gain"], "r_out": r_out, "offset": offset, "slew_up": slew["up"], "slew_down": slew["down"]}
+    small = step_record(time, columns, STEP_TIME, 0.49, 0.51, STEP_WINDOW)
+    changes = [step_record(time, columns, start, before, after, CHANGE_WINDOW) for start, before, after in CHANGE_STEPS]
+    follower, fit_rms = refine_follower(linear, fixed, small, changes)
     model_ugf, model_margin = loop_crossing([follower[key] for key in ("ugf", "f_zero", "f2", "f3")],
                                             loop["gain"], r_out)
 
@@ -258,7 +395,9 @@ def block_runs(corner):
             "c_core": total - c_pin,
             "c_core_slope": total_slope - c_pin_slope,
         },
-        "switch": {**fit_switch(levels, pick("ron"), corner.vdd), "c_channel": gate["on"] - gate["off"]},
+        "switch": {**fit_switch(levels, pick("ron"), corner.vdd),
+                   "c_charge_a": side_a["c"], "v_charge_a": side_a["v"],
+                   "c_charge_b": side_b["c"], "v_charge_b": side_b["v"]},
         "precharge": fit_switch(levels, pick("rpre"), corner.vdd),
         "mux": {"c_mux": c_mux},
         "buffer": {
@@ -275,7 +414,10 @@ def block_runs(corner):
             "ron_ohm": pick("ron"),
             "loop_ugf_hz": loop["ugf"],
             "phase_margin_deg": 180 + loop["phase"],
-            "step_fit_rms": fit_rms,
+            "step_fit_rms": fit_rms[0],
+            "change_fit_rms": max(fit_rms[1:]),
+            "switch_charge_a": [row["a"] for row in charges],
+            "switch_charge_b": [row["b"] for row in charges],
             "model_loop_ugf_hz": model_ugf,
             "model_phase_margin_deg": model_margin,
         },

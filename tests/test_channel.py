@@ -152,3 +152,82 @@ def test_parameters_file_must_be_whole(tmp_path):
 def test_corner_needs_signoff(tmp_path):
     with pytest.raises(MeasureError):
         channel.Corner({})
+
+
+def test_charge_fit_recovers_capacitance_and_threshold():
+    levels = [0.25, 0.5, 0.75]
+    fit = channel.fit_charge(levels, [30e-15 * (1.8 - level - 0.4) for level in levels], 1.8)
+    assert fit["c"] == pytest.approx(30e-15, rel=1e-6)
+    assert fit["v"] == pytest.approx(0.4, abs=1e-6)
+    with pytest.raises(MeasureError):
+        channel.fit_charge(levels, [10e-15, 20e-15, 30e-15], 1.8)
+    with pytest.raises(MeasureError):
+        channel.fit_charge([0.5], [10e-15], 1.8)
+
+
+BUFFER = {"gain": 3e4, "r_out": 900.0, "offset": 0.0, "slew_up": 8e6, "slew_down": 12e6}
+
+
+def test_follower_transient_small_step_is_the_linear_response():
+    values = [15e6, 14e6, 35e6, 160e6]
+    times = np.arange(0, 401) * 0.5e-9
+    record = channel.follower_transient([values], BUFFER, times, 0.5, 0.5005)[0]
+    linear = channel.follower_response(values, times[20:] - channel.STEP_EDGE / 2, BUFFER["gain"], BUFFER["r_out"])
+    assert record[20:] / 0.5e-3 == pytest.approx(linear, abs=5e-3)
+    halved = channel.follower_transient([[7.5e6, 14e6, 35e6, 160e6]], BUFFER, times, 0.5, 0.5005)[0]
+    assert abs(halved[40] - record[40]) > 0.05e-3
+
+
+def test_follower_transient_slews_at_each_edge_rate():
+    values = [[15e6, 60e6, 60e6, 160e6]]
+    times = np.arange(0, 401) * 0.5e-9
+    rise = channel.follower_transient(values, BUFFER, times, 0.25, 0.75)[0]
+    fall = channel.follower_transient(values, BUFFER, times, 0.75, 0.25)[0]
+
+    def rate(record, low, high):
+        return 0.2 / (np.interp(high, record, times) - np.interp(low, record, times))
+
+    assert rate(rise, 0.15, 0.35) == pytest.approx(8e6, rel=0.05)
+    assert rate(-fall, 0.15, 0.35) == pytest.approx(12e6, rel=0.05)
+    assert rise[-1] == pytest.approx(0.5, abs=1e-4)
+    assert fall[-1] == pytest.approx(-0.5, abs=1e-4)
+
+
+def step_records(values, buffer):
+    small_times = np.arange(0, 801) * 0.5e-9
+    change_times = np.arange(0, 601) * 0.5e-9
+    small = {"times": small_times, "before": 0.49, "after": 0.51,
+             "response": channel.follower_transient([values], buffer, small_times, 0.49, 0.51)[0]}
+    changes = [{"times": change_times, "before": 0.5, "after": after,
+                "response": channel.follower_transient([values], buffer, change_times, 0.5, after)[0]}
+               for after in (0.75, 0.25)]
+    return small, changes
+
+
+def test_follower_refit_recovers_its_own_steps():
+    truth = [15e6, 14e6, 35e6, 160e6]
+    small, changes = step_records(truth, BUFFER)
+    start = {"ugf": 18e6, "f_zero": 12e6, "f2": 40e6, "f3": 200e6}
+    fit, rms = channel.refine_follower(start, BUFFER, small, changes)
+    assert max(rms) < 2e-3
+    assert fit["ugf"] == pytest.approx(truth[0], rel=0.05)
+    assert fit["f2"] == pytest.approx(truth[2], rel=0.15)
+
+
+def test_follower_refit_fails_on_steps_it_cannot_follow():
+    small, changes = step_records([15e6, 14e6, 35e6, 160e6], BUFFER)
+    changes[1]["response"] = np.where(changes[1]["times"] < 100e-9, 0.0, -0.25)
+    with pytest.raises(MeasureError):
+        channel.refine_follower({"ugf": 15e6, "f_zero": 14e6, "f2": 35e6, "f3": 160e6}, BUFFER, small, changes)
+
+
+def test_step_record_needs_a_follower_that_followed():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    out = np.where(time < 1e-6, 0.5, 0.75 - 0.25 * np.exp(-(time - 1e-6) / 10e-9))
+    record = channel.step_record(time, {"v(out)": out}, 1e-6, 0.5, 0.75, 300e-9)
+    assert record["response"][-1] == pytest.approx(0.25, rel=1e-3)
+    assert record["response"][0] == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        channel.step_record(time, {"v(out)": np.full_like(time, 0.5)}, 1e-6, 0.5, 0.75, 300e-9)
+    with pytest.raises(MeasureError):
+        channel.step_record(time, {"v(out)": out}, 1.9e-6, 0.5, 0.75, 300e-9)
