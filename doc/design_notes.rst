@@ -416,7 +416,7 @@ Channel model
    The 10 kOhm source into the pin capacitance, the series resistor, and the capacitance on the switch side. Both capacitances are linear in voltage about 0.5 V.
 
 ``channel_switch``
-   A conductance ``k`` times the overdrive ``V(ctrl) - V(channel) - vt``, made smooth by a softplus of 30 mV, so that the switch opens and closes with its control voltage. As it closes, the channel's charge (``c_channel`` times the overdrive) is taken from both sides, half each. The precharge switch uses the same module without channel charge, because its dummy device takes that charge back.
+   A conductance ``k`` times the overdrive ``V(ctrl) - V(channel) - vt``, made smooth by a softplus of 30 mV, so that the switch opens and closes with its control voltage. As it closes, each side receives its own charge, ``c_charge_a`` times the overdrive over ``v_charge_a`` on the pin side and ``c_charge_b`` times the overdrive over ``v_charge_b`` on ``muxo``. The charge holds the channels of both series gates, the middle node emptying from its off level and the dummy's, and it falls linearly with the level. It is given back as the switch opens, which the transistors do only in part, because the follower on the middle node recharges it from ``vdd``. The precharge switch uses the same module without charge, because its dummy device takes that charge back.
 
 ``channel_buffer``
    A first stage whose current saturates (tanh) at the slewing currents, into an integrator whose unity-gain frequency is ``ugf`` and whose DC gain is ``gain``. A zero (``f_zero``, the compensation path) and two poles (``f2``, ``f3``) follow, then ``r_out`` into the load. The input carries ``c_input`` to ground and the pair's gate capacitance ``c_gate`` to its tail, which follows the lower of ``muxo`` and ``out`` (so the gate is bootstrapped once the output has followed). The offset and the noise input add to the first stage's input.
@@ -424,11 +424,11 @@ Channel model
 Parameters
 ~~~~~~~~~~
 
-The command bench ``model`` takes every parameter from block runs at its corner, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the buffer and the bias cell are their extracted layouts and the pad, switch and precharge cells are schematics. ``model/switch.sp`` measures the switches' resistance at 0.25, 0.5 and 0.75 V, the pad's resistor, the pin, switch-side and mux capacitances at 1 MHz at the same levels, and the switch's control capacitance on and off. ``model/buffer.sp`` measures the loop gain (as the stability bench), the follower's input capacitance at 100 kHz, the input capacitance with ``inn`` held at 3 MHz, the open-loop output resistance at the loop's crossing, and the offset, each from an operating point whose bias current is checked. ``model/step.sp`` gives a 20 mV step and 0.5 V steps of the follower with its sampling load.
+The command bench ``model`` takes every parameter from block runs at its corner, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the buffer and the bias cell are their extracted layouts and the pad, switch and precharge cells are schematics. ``model/switch.sp`` measures the switches' resistance at 0.25, 0.5 and 0.75 V, the pad's resistor, and the pin, switch-side and mux capacitances at 1 MHz at the same levels. It also closes a channel switch whose sides are held at each level and integrates the charge that each side receives within 25 ns. ``model/buffer.sp`` measures the loop gain (as the stability bench), the follower's input capacitance at 100 kHz, the input capacitance with ``inn`` held at 3 MHz, the open-loop output resistance at the loop's crossing, and the offset, each from an operating point whose bias current is checked. ``model/step.sp`` gives the follower with its sampling load a 20 mV step, 0.5 V steps up and down, and 0.25 V steps up and down from 0.5 V, as a channel change makes from the precharge level.
 
-The follower's ``ugf``, ``f_zero``, ``f2`` and ``f3`` are fitted by least squares to its 20 mV step response (first 400 ns), with ``gain`` and ``r_out`` as measured. Fitting the loop's crossing and phase margin alone gave a follower without the slow part of the step response (below), so the fit takes the step, and the model's own loop crossing differs from the transistors' (table). ``c_gate`` is twice the input capacitance added when ``inn`` is held, ``c_channel`` is the switch's control capacitance on less off, and ``k`` and ``vt`` are a straight-line fit of the switch's conductance over the three levels. The bench writes them all to ``params.json`` in its run folder.
+The follower's ``ugf``, ``f_zero``, ``f2`` and ``f3`` are first fitted by least squares to the linearised response to the 20 mV step (first 400 ns), with ``gain`` and ``r_out`` as measured. That fit starts a second one, to the 20 mV step and the two 0.25 V steps from 0.5 V together (first 300 ns of each), in which ``analysis/channel.py`` integrates the equations of ``channel_buffer`` with the measured slew rates and offset, so the first stage saturates as in ngspice. The bench refuses a fit worse than 2% of the step rms on the small step or 5% on a 0.25 V step. Fitting the loop's crossing and phase margin alone gave a follower without the slow part of the step response (below), so the fit takes the steps, and the model's own loop crossing differs from the transistors' (table). ``c_gate`` is twice the input capacitance added when ``inn`` is held, and ``k`` and ``vt`` are a straight-line fit of the switch's conductance over the three levels. ``c_charge_a`` and ``v_charge_a`` (and the same for side b) are a straight-line fit of the charge on each side over the three levels, as ``c * (vdd - level - v)``. The bench writes them all to ``params.json`` in its run folder.
 
-The figures below come from ``signoff sim signoff/bruinputmux.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/model`` (buffer and bias extracted, the other cells schematics).
+The figures below come from ``signoff sim signoff/bruinputmux.toml model --corner tt,ss_cold,ff_hot -j 3`` (buffer and bias extracted, the other cells schematics).
 
 .. list-table::
    :header-rows: 1
@@ -450,61 +450,65 @@ The figures below come from ``signoff sim signoff/bruinputmux.toml model --corne
      - 0.102
      - 0.092
    * - mux capacitance on ``muxo``, pF
-     - 0.157
-     - 0.160
-     - 0.153
+     - 0.424
+     - 0.429
+     - 0.416
    * - switch resistance at 0.25 / 0.5 / 0.75 V, Ohm
-     - 130 / 166 / 260
-     - 123 / 180 / 517
-     - 135 / 160 / 211
-   * - switch channel capacitance, fF
-     - 17.9
-     - 17.3
-     - 18.5
+     - 241 / 307 / 480
+     - 227 / 334 / 954
+     - 250 / 297 / 391
+   * - switch charge, pin side, ``c_charge_a`` fF / ``v_charge_a`` V
+     - 37.0 / 0.298
+     - 36.7 / 0.363
+     - 37.3 / 0.250
+   * - switch charge, ``muxo`` side, ``c_charge_b`` fF / ``v_charge_b`` V
+     - 22.0 / 0.369
+     - 22.1 / 0.433
+     - 21.8 / 0.338
    * - loop crossing, MHz / phase margin, degrees (transistors)
-     - 19.96 / 71.4
-     - 17.37 / 76.5
-     - 22.66 / 65.5
+     - 19.60 / 70.1
+     - 17.06 / 75.1
+     - 22.24 / 64.4
    * - first stage ``ugf``, MHz
-     - 16.52
-     - 13.24
-     - 21.05
+     - 17.52
+     - 13.88
+     - 22.92
    * - ``f_zero`` / ``f2`` / ``f3``, MHz
-     - 16.8 / 38.3 / 159
-     - 13.3 / 28.7 / 163
-     - 21.9 / 52.1 / 153
-   * - step fit, rms of the step, %
-     - 0.22
-     - 0.22
-     - 0.22
+     - 18.1 / 42.5 / 165
+     - 14.5 / 31.9 / 201
+     - 24.3 / 64.6 / 132
+   * - step fit, rms of the step, 20 mV / worse 0.25 V step, %
+     - 0.38 / 1.95
+     - 0.45 / 2.70
+     - 0.39 / 1.45
    * - loop crossing, MHz / phase margin, degrees (model)
-     - 23.07 / 90.6
-     - 18.51 / 92.5
-     - 28.77 / 87.5
+     - 24.41 / 90.2
+     - 19.05 / 93.3
+     - 31.22 / 85.8
    * - slew rate up / down, V/us
-     - 11.08 / 11.90
-     - 7.54 / 7.74
-     - 15.96 / 18.72
+     - 10.95 / 12.02
+     - 7.48 / 7.74
+     - 15.72 / 18.94
    * - open-loop gain, dB
      - 88.1
      - 89.7
-     - 85.7
+     - 85.6
    * - offset, mV
      - -0.47
      - 0.23
      - -1.17
    * - output resistance, Ohm
-     - 859
-     - 951
-     - 775
+     - 874
+     - 966
+     - 790
    * - input capacitance following / gate, pF
-     - 0.069 / 0.657
-     - 0.067 / 0.595
-     - 0.072 / 0.728
+     - 0.074 / 0.666
+     - 0.072 / 0.604
+     - 0.077 / 0.737
    * - noise, uV rms (an estimate from .noise)
-     - 136.7
-     - 109.6
-     - 163.3
+     - 135.3
+     - 108.6
+     - 161.4
 
 Settling against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -519,23 +523,23 @@ The bench runs the deck of the ``settle`` bench (channel 0 at 0.25 V to channel 
      - ss_cold
      - ff_hot
    * - transistors up / down, ns
-     - 90.7 / 72.5
-     - 92.2 / 104.4
-     - 80.6 / 84.8
+     - 105.8 / 83.1
+     - 115.1 / 107.2
+     - 93.8 / 97.8
    * - model up / down, ns
-     - 85.7 / 75.1
-     - 94.4 / 110.5
-     - 82.0 / 77.0
+     - 103.8 / 83.6
+     - 104.6 / 106.5
+     - 91.6 / 68.1
    * - ``settling_error_pct``
-     - 5.5
-     - 5.8
-     - 9.2
+     - 1.9
+     - 9.1
+     - 30.4
    * - ``model_settling_ns``
-     - 85.7
-     - 110.5
-     - 82.0
+     - 103.8
+     - 106.5
+     - 91.6
 
-Both rows are met at the three corners, ``model_settling`` with little margin at ff_hot. The settling time is read where a tail of a few tenths of a millivolt leaves the 0.24 mV band, so a small change of that tail moves it by several nanoseconds. A change to the buffer or the input network should be followed by this bench at the three corners.
+``model_settling_time`` is met at the three corners. ``model_settling`` is met at tt and ss_cold, at ss_cold with little margin, and missed at ff_hot on the way down (``Model settles early on the way down at ff_hot`` below). The settling time is read where a tail of a few tenths of a millivolt leaves the 0.24 mV band, so a small change of that tail moves it by several nanoseconds. A change to the buffer or the input network should be followed by this bench at the three corners.
 
 Noise
 ~~~~~
@@ -678,7 +682,13 @@ Charge at connect shared differently
 Pulse record stopped at 1.99 ms
    ``make model-pulse`` stopped with "timestep too small" at a switch edge that fell on a step of the noise source. The two PWL breakpoints differed by a rounding error. Times are now written in whole femtoseconds, and the noise steps sit a quarter cycle off the clock edges.
 
-Not run: the model with mismatch, the model at the crossing corners, and the model's pulse record against a transistor pulse run with the sampler's charge sharing.
+Model missed the tail after the series switch and the clamped buffer
+   With the series channel switch and the buffer's clamps and fast start, ``settling_error_pct`` rose to 1.4, 24.5 and 31.1% (tt, ss_cold, ff_hot), the transistors settling later than the model at ss_cold up and ff_hot down. Each block was then simulated alone at ss_cold and ff_hot, with the extracted buffer and its sampling load driven by the ``muxo`` waveform of the transistor run. That block follows the transistor ``out`` within 3 ns of settling time, while the model's follower on the same waveform settled at 84.2 ns against 112.4 ns at ss_cold up and within 4.2% in the three other cases. Removing ``MCLAMP``, ``MCLST`` or the 0.24 pF of tail wiring capacitance from the extracted buffer moved its settling by less than 2 ns and its input charge by less than 2 fC, so the clamps are not the cause. Two causes were found. The channel switch closing with both sides held at a level gives each side 3 to 5 times the charge that the model took from the control capacitance (18.7 and 9.7 fC on the pin and ``muxo`` sides at ss_cold and 0.75 V, against 3.5 fC each), because the middle node, held at 1.09 V off at ss_cold and 1.60 V at ff_hot, empties into both sides, so ``muxo`` jumped 17 to 31 mV further in the transistors. In the follower, the mirror node swings 24 mV in the 20 mV step and recovers with a time constant near 19 ns at ss_cold, which is the slow part of the step response. After a 0.25 V step from 0.5 V the transistors slew until about 70 mV of error and then close faster than the model fitted on the 20 mV step alone, so at ss_cold up they follow the overshoot of ``muxo`` and the model did not. The switch now gives each side its measured charge, and the follower is fitted on its 20 mV and 0.25 V steps together with slewing. The errors are now 1.9, 9.1 and 30.4%.
+
+Model settles early on the way down at ff_hot
+   At ff_hot down the model settles at 68.1 ns against 97.8 ns. On the transistor ``muxo`` waveform the model's follower gives 101.7 ns, so the input is the cause. Between 30 and 60 ns after connect the transistors' ``muxo`` lies 0.6 to 0.9 mV below the model's, and in the block run the follower's input takes back about 16 fC between 10 and 60 ns against 11 fC in the model, as its pair returns to balance. The extra charge comes from neither clamp nor the tail's wiring capacitance. With ``c_gate`` set to 1.1 pF by hand in place of the measured 0.74 pF the model gives 96.6 ns, but no block measurement supports that value. A least-squares fit of the model's gate charge to the follower's input charge in the 0.25 V steps gives 0.54 to 0.66 pF, so the larger value is not used and the row stays missed at ff_hot.
+
+Not run: the model with mismatch, the model at the crossing corners, the model's pulse record against a transistor pulse run with the sampler's charge sharing, and the planted compensation fault with this model (the patch still applies).
 
 Sequencer flow
 --------------
