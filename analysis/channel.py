@@ -131,6 +131,107 @@ def fit_charge(levels, charges, vdd):
     return {"c": float(c), "v": float(vdd - intercept / c)}
 
 
+def pair_overdrive(errors, v_ov):
+    """Overdrive of the half on the held input of a square-law pair, in units of v_ov, as the other moves.
+
+    errors are the moving input less the held one. Both halves conduct within sqrt(2) v_ov of balance,
+    where their overdrives a (moving) and b (held) keep a^2 + b^2 = 2 and a - b = -error / v_ov.
+    """
+    u = np.asarray(errors, dtype=float) / v_ov
+    both = (u + np.sqrt(np.clip(4 - u * u, 0, None))) / 2
+    return np.where(u > math.sqrt(2), math.sqrt(2), np.where(u < -math.sqrt(2), math.sqrt(2) + u, both))
+
+
+def fit_overdrive(errors, sources):
+    """Balanced overdrive of the input pair from its common source against the held gate, swept about it.
+
+    sources are the source's level above the held gate at each error (moving gate less held gate); the
+    fit is a square-law pair, v_ov * (pair_overdrive - 1), with the level at balance free. Returns v_ov
+    and the rms of the fit in volts.
+    """
+    errors, sources = np.asarray(errors, dtype=float), np.asarray(sources, dtype=float)
+    if len(errors) < 5 or len(errors) != len(sources) or not np.all(np.isfinite(sources)):
+        raise MeasureError("the pair's source needs five or more finite levels")
+    if not (errors.min() < 0 < errors.max()):
+        raise MeasureError("the pair's source must be swept on both sides of balance")
+
+    def rms(v_ov):
+        shape = v_ov * (pair_overdrive(errors, v_ov) - 1)
+        return float(np.sqrt(np.mean((shape + np.mean(sources - shape) - sources) ** 2)))
+
+    grid = np.geomspace(5e-3, 0.5, 401)
+    index = int(np.argmin([rms(value) for value in grid]))
+    if index in (0, len(grid) - 1):
+        raise MeasureError(f"the pair's overdrive fits only at the edge of the search, {grid[index]:.3g} V")
+    low, high = math.log(grid[index - 1]), math.log(grid[index + 1])
+    for _ in range(60):
+        first, second = low + 0.382 * (high - low), low + 0.618 * (high - low)
+        if rms(math.exp(first)) < rms(math.exp(second)):
+            high = second
+        else:
+            low = first
+    v_ov = math.exp(0.5 * (low + high))
+    error = rms(v_ov)
+    if not error < 0.05 * v_ov:
+        raise MeasureError(f"a square-law pair fits the pair's source only to {error * 1e3:.3g} mV rms")
+    return v_ov, error
+
+
+def tail_response(frequencies, static, coupling, tau_bias, tau_tail):
+    """The pair's source against the mean of its gates, as a fraction of its own motion, following.
+
+    The tail lags its gates by tau_tail, and the part of the source's swing that the bias line, of time
+    constant tau_bias, has not yet followed changes the tail current, which moves the source against that
+    part by coupling times it; static is the source's own dependence on its level, which the following
+    input capacitance already holds.
+    """
+    s = 2j * math.pi * np.asarray(frequencies, dtype=float)
+    return static - coupling * s * tau_bias / (1 + s * tau_bias) - s * tau_tail
+
+
+def fit_tail(frequencies, values):
+    """tau_tail, bias_coupling and tau_bias of the pair's source, by least squares on its ac response.
+
+    values are complex fractions (tail less the mean of the gates, over tail) at each frequency. For each
+    tau_bias on a grid the rest is linear; the best is refined by golden section. Returns the fit and its
+    rms, which must be under a tenth of the coupling.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if len(frequencies) < 8 or len(frequencies) != len(values) or not np.all(np.isfinite(values)):
+        raise MeasureError("the pair's source needs eight or more finite ac points")
+    if frequencies.max() < 100 * frequencies.min():
+        raise MeasureError("the pair's source must be measured over two decades or more")
+    s = 2j * math.pi * frequencies
+
+    def solve(tau_bias):
+        columns = np.column_stack([np.ones_like(s), -s * tau_bias / (1 + s * tau_bias), -s])
+        matrix = np.vstack([columns.real, columns.imag])
+        target = np.concatenate([values.real, values.imag])
+        solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
+        return solution, float(np.sqrt(np.mean((matrix @ solution - target) ** 2)))
+
+    grid = np.geomspace(0.1 / frequencies.max(), 10 / frequencies.min(), 241)
+    index = int(np.argmin([solve(value)[1] for value in grid]))
+    if index in (0, len(grid) - 1):
+        raise MeasureError(f"the bias line's time constant fits only at the edge of the search, {grid[index]:.3g} s")
+    low, high = math.log(grid[index - 1]), math.log(grid[index + 1])
+    for _ in range(60):
+        first, second = low + 0.382 * (high - low), low + 0.618 * (high - low)
+        if solve(math.exp(first))[1] < solve(math.exp(second))[1]:
+            high = second
+        else:
+            low = first
+    tau_bias = math.exp(0.5 * (low + high))
+    (static, coupling, tau_tail), rms = solve(tau_bias)
+    if not (coupling > 0 and tau_tail > 0):
+        raise MeasureError(f"the pair's source gives a coupling of {coupling:.3g} and a lag of {tau_tail:.3g} s")
+    if not rms < 0.1 * coupling:
+        raise MeasureError(f"the pair's source is fitted only to {rms:.3g}, against a coupling of {coupling:.3g}")
+    return {"tau_tail": float(tau_tail), "bias_coupling": float(coupling), "tau_bias": float(tau_bias),
+            "static": float(static)}, rms
+
+
 def fit_capacitance(levels, values):
     """Capacitance at mid-range and its slope in F/V, from values at the ends and the middle."""
     if list(levels) != list(LEVELS) or len(values) != 3:
@@ -372,6 +473,10 @@ def block_runs(corner):
         raise MeasureError("the buffer's operating point has no bias")
     r_out = block_lines(buffer_text, "output")[0]["resistance"]
     offset = block_lines(buffer_text, "offset")[0]["voltage"]
+    pair = block_lines(buffer_text, "pair")
+    v_ov, pair_rms = fit_overdrive([row["error"] for row in pair], [row["source"] for row in pair])
+    lag = block_lines(buffer_text, "tail")
+    tail, tail_rms = fit_tail([row["frequency"] for row in lag], [row["real"] + 1j * row["imag"] for row in lag])
     step_text = run(transistor_deck(os.path.join(ROOT, "model", "step.sp"), corner), "blocks_step", corner.folder)
     slew = block_lines(step_text, "slew")[0]
     time, columns = read_wrdata(os.path.join(corner.folder, "step.txt"), ["v(out)", "v(in)"])
@@ -409,6 +514,10 @@ def block_runs(corner):
             "r_out": r_out,
             "c_input": inputs["follow"],
             "c_gate": 2 * (inputs["held"] - inputs["follow"]),
+            "v_ov": v_ov,
+            "tau_tail": tail["tau_tail"],
+            "bias_coupling": tail["bias_coupling"],
+            "tau_bias": tail["tau_bias"],
         },
         "measured": {
             "ron_ohm": pick("ron"),
@@ -420,6 +529,9 @@ def block_runs(corner):
             "switch_charge_b": [row["b"] for row in charges],
             "model_loop_ugf_hz": model_ugf,
             "model_phase_margin_deg": model_margin,
+            "pair_fit_rms_v": pair_rms,
+            "tail_static": tail["static"],
+            "tail_fit_rms": tail_rms,
         },
     }
 

@@ -39,6 +39,13 @@ def parameter_figures(params):
     figure("r_out_ohm", buffer["r_out"])
     figure("c_input_pf", buffer["c_input"] * 1e12)
     figure("c_gate_pf", buffer["c_gate"] * 1e12)
+    figure("pair_overdrive_mv", buffer["v_ov"] * 1e3)
+    figure("pair_fit_rms_mv", params["measured"]["pair_fit_rms_v"] * 1e3)
+    figure("tail_lag_ns", buffer["tau_tail"] * 1e9)
+    figure("bias_coupling_pct", buffer["bias_coupling"] * 100)
+    figure("bias_line_ns", buffer["tau_bias"] * 1e9)
+    figure("tail_static_pct", params["measured"]["tail_static"] * 100)
+    figure("tail_fit_rms_pct", params["measured"]["tail_fit_rms"] * 100)
     print(f"buffer noise in the model, an estimate from .noise: {params['noise'] * 1e6:.4g} uV rms")
     figure("noise_estimate_uv", params["noise"] * 1e6)
 

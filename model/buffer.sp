@@ -1,4 +1,4 @@
-buffer blocks for the channel model: loop gain, input and output admittance, offset
+buffer blocks for the channel model: loop gain, input and output admittance, offset, the input pair's source
 * a command bench adds the corner's models and cells after the title line
 .include benches/sampler.inc
 
@@ -24,6 +24,13 @@ xbuffollow infollow outfollow outfollow ibuffollow en 0 vdd 0 bruinputmux_buffer
 xswitchfollow outfollow samplefollow en vdd 0 sampler_switch
 xsamplefollow samplefollow 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
+* input pair with the loop open: inn held at 0.5 V and inp swept about it, output unloaded
+xbiaspair ibiaspair en vdd 0 bruinputmux_bias
+vbiaspair ibufpair ibiaspair 0
+vinnpair innpair 0 0.5
+vinppair inppair innpair 0
+xbufpair inppair innpair outpair ibufpair en 0 vdd 0 bruinputmux_buffer
+
 * inn held at ac and following out at dc only, output unloaded
 xbiasheld ibiasheld en vdd 0 bruinputmux_bias
 vbiasheld ibufheld ibiasheld 0
@@ -42,6 +49,9 @@ if abs(i(vbiasfollow)) * 1e6 < bias_ua
 end
 if abs(i(vbiasheld)) * 1e6 < bias_ua
   let bias_ua = abs(i(vbiasheld)) * 1e6
+end
+if abs(i(vbiaspair)) * 1e6 < bias_ua
+  let bias_ua = abs(i(vbiaspair)) * 1e6
 end
 echo block bias current $&bias_ua
 if bias_ua < 1
@@ -74,6 +84,21 @@ alter @vinfollow[acmag] = 1
 ac lin 1 100k 100k
 let cfollow = -imag(i(vinfollow))/(2*pi*100k)
 set cfollow = $&cfollow
+
+* the pair's common source against the mean of its gates, as a fraction of its own motion, following
+ac dec 10 10k 5meg
+let lag = (v(xbuffollow.tail) - 0.5*(v(infollow) + v(outfollow)))/v(xbuffollow.tail)
+let lagreal = real(lag)
+let lagimag = imag(lag)
+let lagfreq = real(frequency)
+let index = 0
+while index < length(lagfreq)
+  let lagf = lagfreq[index]
+  let lagre = lagreal[index]
+  let lagim = lagimag[index]
+  echo block tail frequency $&lagf real $&lagre imag $&lagim
+  let index = index + 1
+end
 alter @vinfollow[acmag] = 0
 alter @vinheld[acmag] = 1
 ac lin 1 3meg 3meg
@@ -86,5 +111,17 @@ alter @iheld[acmag] = 1
 ac lin 1 $ugf $ugf
 let rout = mag(v(outheld))
 echo block output resistance $&rout
+
+* source of the open-loop pair against its held gate, as inp moves about inn
+dc vinppair -0.1 0.1 0.01
+let pairerror = v(inppair) - v(innpair)
+let pairsource = v(xbufpair.tail) - v(innpair)
+let index = 0
+while index < length(pairerror)
+  let paire = pairerror[index]
+  let pairs = pairsource[index]
+  echo block pair error $&paire source $&pairs
+  let index = index + 1
+end
 .endc
 .end

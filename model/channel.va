@@ -62,7 +62,7 @@ endmodule
 module channel_buffer(inp, out, noise);
     inout inp, out;
     input noise;
-    electrical inp, out, noise, stage1, stage2, stage3;
+    electrical inp, out, noise, stage1, stage2, stage3, tail, bias;
 
     parameter real ugf = 20e6 from (0:inf);
     parameter real gain = 1e4 from (1:inf);
@@ -76,8 +76,20 @@ module channel_buffer(inp, out, noise);
     parameter real c_input = 0.07e-12 from [0:inf);
     parameter real c_gate = 0.6e-12 from [0:inf);
     parameter real c_stage = 1e-12 from (0:inf);
+    parameter real v_ov = 0.1 from (0:inf);
+    parameter real tau_tail = 0 from [0:inf);
+    parameter real bias_coupling = 0 from [0:inf);
+    parameter real tau_bias = 200e-9 from (0:inf);
+    parameter real i_unit = 1e-6 from (0:inf);
 
-    real error, scale, limit, current, v_lin, gm, tail, spread;
+    real error, scale, limit, current, v_lin, gm, cutoff, over_p, over_n, supply;
+
+    // ln(1 + exp(x)), written so that it cannot overflow
+    analog function real softplus;
+        input x;
+        real x;
+        softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+    endfunction
 
     analog begin
         // first stage, saturating at the slewing current
@@ -97,9 +109,24 @@ module channel_buffer(inp, out, noise);
         // output stage
         I(out) <+ (V(out) - V(stage3)) / r_out;
 
-        // the pair's gate charge sits on its tail, which follows the lower of the two inputs
-        spread = 0.5 * v_lin;
-        tail = V(inp) - spread * ln(0.5 * (1 + exp((V(inp) - V(out)) / spread)));
-        I(inp) <+ ddt(c_input * V(inp) + c_gate * (V(inp) - tail));
+        // input pair: each half carries (overdrive / v_ov)^2 / 2 of the tail current, its overdrive taken
+        // from the common source node tail (a threshold below the real one) to its gate, cut off smoothly
+        cutoff = 0.05 * v_ov;
+        over_p = cutoff * softplus((V(tail) - V(inp)) / cutoff);
+        over_n = cutoff * softplus((V(tail) - V(out)) / cutoff);
+
+        // the tail current changes while the bias line recovers from the tail's swing: bias follows the
+        // tail's level with the line's time constant, and the part of the swing it has not yet followed
+        // moves the pair's overdrive against it by bias_coupling per volt (up as the tail falls)
+        I(bias) <+ V(bias) - V(tail) + ddt(tau_bias * V(bias));
+        supply = 1 - 2 * bias_coupling / v_ov * (V(tail) - V(bias));
+
+        // the tail current, less what the two halves carry, charges the node, whose capacitance over the
+        // tail current is 2 tau_tail / v_ov; currents on tail are in units of the tail current, i_unit
+        I(tail) <+ i_unit * ((over_p * over_p + over_n * over_n) / (2 * v_ov * v_ov) - supply)
+                 + ddt(i_unit * 2 * tau_tail / v_ov * V(tail));
+
+        // the input's own capacitance and the gate charge of the half on inp
+        I(inp) <+ ddt(c_input * V(inp) + c_gate * (V(inp) - V(tail)));
     end
 endmodule

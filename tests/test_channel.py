@@ -231,3 +231,132 @@ def test_step_record_needs_a_follower_that_followed():
         channel.step_record(time, {"v(out)": np.full_like(time, 0.5)}, 1e-6, 0.5, 0.75, 300e-9)
     with pytest.raises(MeasureError):
         channel.step_record(time, {"v(out)": out}, 1.9e-6, 0.5, 0.75, 300e-9)
+
+
+def test_pair_overdrive_of_a_square_law_pair():
+    v_ov = 0.1
+    errors = np.array([-0.3, -0.1, 0.0, 0.1, 0.3])
+    held = channel.pair_overdrive(errors, v_ov)
+    assert held == pytest.approx([math.sqrt(2) - 3, (-1 + math.sqrt(3)) / 2, 1, (1 + math.sqrt(3)) / 2, math.sqrt(2)])
+    # within the range where both halves conduct, their overdrives share the tail current
+    inside = errors[1:4]
+    moving = channel.pair_overdrive(inside, v_ov) - inside / v_ov
+    assert moving ** 2 + channel.pair_overdrive(inside, v_ov) ** 2 == pytest.approx([2, 2, 2])
+
+
+def pair_sweep(v_ov):
+    errors = np.arange(-10, 11) * 0.01
+    return errors, 0.26 + v_ov * (channel.pair_overdrive(errors, v_ov) - 1)
+
+
+def test_overdrive_fit_recovers_the_pair():
+    errors, sources = pair_sweep(0.1)
+    v_ov, rms = channel.fit_overdrive(errors, sources)
+    assert v_ov == pytest.approx(0.1, rel=0.01)
+    assert rms < 1e-4
+    assert channel.fit_overdrive(*pair_sweep(0.05))[0] == pytest.approx(0.05, rel=0.01)
+
+
+def test_overdrive_fit_refuses_a_swapped_or_short_sweep():
+    errors, sources = pair_sweep(0.1)
+    with pytest.raises(MeasureError):
+        channel.fit_overdrive(-errors, sources)
+    with pytest.raises(MeasureError):
+        channel.fit_overdrive(errors[:4], sources[:4])
+    with pytest.raises(MeasureError):
+        channel.fit_overdrive(errors[10:], sources[10:])
+    garbled = sources.copy()
+    garbled[3] = float("nan")
+    with pytest.raises(MeasureError):
+        channel.fit_overdrive(errors, garbled)
+
+
+TAIL = {"static": -0.03, "coupling": 0.006, "tau_bias": 200e-9, "tau_tail": 0.8e-9}
+TAIL_FREQUENCIES = np.geomspace(1e4, 5e6, 28)
+
+
+def test_tail_fit_recovers_lag_and_bias_line():
+    values = channel.tail_response(TAIL_FREQUENCIES, **TAIL)
+    fit, rms = channel.fit_tail(TAIL_FREQUENCIES, values)
+    assert fit["tau_tail"] == pytest.approx(0.8e-9, rel=0.01)
+    assert fit["bias_coupling"] == pytest.approx(0.006, rel=0.01)
+    assert fit["tau_bias"] == pytest.approx(200e-9, rel=0.02)
+    assert fit["static"] == pytest.approx(-0.03, rel=0.01)
+    assert rms < 1e-6
+
+
+def test_tail_fit_refuses_a_lead_or_garbled_response():
+    values = channel.tail_response(TAIL_FREQUENCIES, **TAIL)
+    with pytest.raises(MeasureError):
+        channel.fit_tail(TAIL_FREQUENCIES, np.conj(values))
+    with pytest.raises(MeasureError):
+        channel.fit_tail(TAIL_FREQUENCIES[:5], values[:5])
+    with pytest.raises(MeasureError):
+        channel.fit_tail(TAIL_FREQUENCIES[20:], values[20:])
+    noisy = values + 0.003 * np.random.default_rng(1).standard_normal(len(values))
+    with pytest.raises(MeasureError):
+        channel.fit_tail(TAIL_FREQUENCIES, noisy)
+    garbled = values.copy()
+    garbled[7] = complex("nan")
+    with pytest.raises(MeasureError):
+        channel.fit_tail(TAIL_FREQUENCIES, garbled)
+
+
+MODEL_BUFFER = {"ugf": 20e6, "gain": 2e4, "f_zero": 20e6, "f2": 60e6, "f3": 150e6, "slew_up": 15e6,
+                "slew_down": 18e6, "offset": 0.0, "r_out": 800.0, "c_input": 0.1e-12, "c_gate": 0.7e-12,
+                "v_ov": 0.1, "tau_tail": 0.8e-9, "bias_coupling": 0.006, "tau_bias": 200e-9}
+
+
+def buffer_card():
+    return ".model buffer channel_buffer " + " ".join(f"{key}={value:.6g}" for key, value in MODEL_BUFFER.items())
+
+
+def test_compiled_pair_follows_the_square_law(tmp_path):
+    """The model's pair, out held by a source, against the function that fits v_ov."""
+    deck = "\n".join([
+        "channel_buffer pair with out held",
+        ".control", f"pre_osdi {channel.OSDI}", ".endc",
+        buffer_card(),
+        "vout out 0 0.5",
+        "vinp inp out 0",
+        "vnoise noise 0 0",
+        "nbuffer inp out noise buffer",
+        ".control",
+        "dc vinp -0.1 0.1 0.05",
+        "let source = v(nbuffer#tail) - v(out)",
+        *[f"let s{index} = source[{index}]" for index in range(5)],
+        "echo block pair " + " ".join(f"s{index} $&s{index}" for index in range(5)),
+        ".endc", ".end", ""])
+    text = channel.run(deck, "pair", str(tmp_path))
+    sources = list(channel.block_lines(text, "pair")[0].values())
+    expected = MODEL_BUFFER["v_ov"] * channel.pair_overdrive([-0.1, -0.05, 0.0, 0.05, 0.1], MODEL_BUFFER["v_ov"])
+    assert sources == pytest.approx(list(expected), abs=1e-4)
+
+
+def test_compiled_tail_response_is_the_fitted_one(tmp_path):
+    """The model's follower at ac gives back the lag and bias-line coupling that the fit reads."""
+    frequencies = [1e5, 1e6, 5e6]
+    deck = "\n".join([
+        "channel_buffer tail response",
+        ".control", f"pre_osdi {channel.OSDI}", ".endc",
+        buffer_card(),
+        "vin inp 0 dc 0.5 ac 1",
+        "vnoise noise 0 0",
+        "nbuffer inp out noise buffer",
+        "cload out 0 2p",
+        ".control",
+        "ac dec 10 1e4 1e7",
+        "let lag = (v(nbuffer#tail) - 0.5 * (v(inp) + v(out))) / v(nbuffer#tail)",
+        "let lagreal = real(lag)",
+        "let lagimag = imag(lag)",
+        *[f"meas ac re{index} find lagreal at={value:g}" for index, value in enumerate(frequencies)],
+        *[f"meas ac im{index} find lagimag at={value:g}" for index, value in enumerate(frequencies)],
+        "echo block lag " + " ".join(f"r{index} $&re{index} i{index} $&im{index}" for index in range(3)),
+        ".endc", ".end", ""])
+    text = channel.run(deck, "tail", str(tmp_path))
+    row = channel.block_lines(text, "lag")[0]
+    simulated = np.array([row[f"r{index}"] + 1j * row[f"i{index}"] for index in range(3)])
+    expected = channel.tail_response(frequencies, 0.0, MODEL_BUFFER["bias_coupling"], MODEL_BUFFER["tau_bias"],
+                                     MODEL_BUFFER["tau_tail"])
+    assert simulated.real == pytest.approx(expected.real, abs=2e-4)
+    assert simulated.imag == pytest.approx(expected.imag, abs=2e-4)
