@@ -377,7 +377,7 @@ The curves are drawn by ``doc/plots/datasheet.py`` from the runs of ``make datas
 Channel model
 -------------
 
-``model/channel.va`` is a behavioural model of one channel for system simulation, compiled by OpenVAF (``make model`` writes ``build/channel.osdi`` for ngspice). It has three modules: ``channel_pad`` (the source resistance into the pin capacitance, the pad's series resistor and the switch-side capacitance), ``channel_switch`` (a conductance that follows a smooth function of its control voltage, with the channel charge taken from both sides as it closes) and ``channel_buffer`` (a follower with a slewing first stage, unity-gain frequency, a zero and two further poles, open-loop gain, offset, output resistance into 2 pF, input and gate capacitances, and a noise input). ``doc/design_notes.rst`` gives its equations in words and its parameters at the three corners.
+``model/channel.va`` is a behavioural model of one channel for system simulation, compiled by OpenVAF (``make model`` writes ``build/channel.osdi`` for ngspice). It has three modules: ``channel_pad`` (the source resistance into the pin capacitance, the pad's series resistor and the switch-side capacitance), ``channel_switch`` (a conductance that follows a smooth function of its control voltage, with the channel charge taken from both sides as it closes) and ``channel_buffer`` (a follower with a slewing first stage, unity-gain frequency, a zero and two further poles, open-loop gain, offset, output resistance into 2 pF, input and gate capacitances, the input pair's common source with its own capacitance and the bias line's slow recovery, and a noise input). ``doc/design_notes.rst`` gives its equations in words and its parameters at the three corners.
 
 The ``model`` bench sets every parameter from block runs of the switch and the buffer at its corner (extracted buffer and bias, schematic pad and switch), then runs the model and the transistors through the same full-range change.
 

@@ -419,16 +419,16 @@ Channel model
    A conductance ``k`` times the overdrive ``V(ctrl) - V(channel) - vt``, made smooth by a softplus of 30 mV, so that the switch opens and closes with its control voltage. As it closes, each side receives its own charge, ``c_charge_a`` times the overdrive over ``v_charge_a`` on the pin side and ``c_charge_b`` times the overdrive over ``v_charge_b`` on ``muxo``. The charge holds the channels of both series gates, the middle node emptying from its off level and the dummy's, and it falls linearly with the level. It is given back as the switch opens, which the transistors do only in part, because the follower on the middle node recharges it from ``vdd``. The precharge switch uses the same module without charge, because its dummy device takes that charge back.
 
 ``channel_buffer``
-   A first stage whose current saturates (tanh) at the slewing currents, into an integrator whose unity-gain frequency is ``ugf`` and whose DC gain is ``gain``. A zero (``f_zero``, the compensation path) and two poles (``f2``, ``f3``) follow, then ``r_out`` into the load. The input carries ``c_input`` to ground and the pair's gate capacitance ``c_gate`` to its tail, which follows the lower of ``muxo`` and ``out`` (so the gate is bootstrapped once the output has followed). The offset and the noise input add to the first stage's input.
+   A first stage whose current saturates (tanh) at the slewing currents, into an integrator whose unity-gain frequency is ``ugf`` and whose DC gain is ``gain``. A zero (``f_zero``, the compensation path) and two poles (``f2``, ``f3``) follow, then ``r_out`` into the load. The offset and the noise input add to the first stage's input. The input carries ``c_input`` to ground and the gate capacitance ``c_gate`` of the pair's half on ``inp`` to an internal node ``tail``, the pair's common source less a threshold. Each half carries (overdrive / ``v_ov``)\ :sup:`2` / 2 of the tail current, its overdrive taken from ``tail`` to its gate (``inp`` or ``out``) and cut off smoothly at zero, so the source sits ``v_ov`` above the mean of the gates at balance and a further (sqrt(2) - 1) ``v_ov`` while one half carries the whole tail current. The tail current, less what the two halves carry, charges the node, whose capacitance over the tail current is 2 ``tau_tail`` / ``v_ov``: while the input moves, the conducting half also carries that charging current and the source lags its gates by ``tau_tail``. A second node, ``bias``, follows the tail's level with the time constant ``tau_bias`` of the buffer's bias line, and the part of the tail's swing that it has not yet followed raises the tail current, and with it the source, by ``bias_coupling`` per volt, as the line recovers from the swing coupled into it. Currents on the two nodes are in units of the tail current (``i_unit``, 1 uA), since only ratios to it enter.
 
 Parameters
 ~~~~~~~~~~
 
-The command bench ``model`` takes every parameter from block runs at its corner, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the buffer and the bias cell are their extracted layouts and the pad, switch and precharge cells are schematics. ``model/switch.sp`` measures the switches' resistance at 0.25, 0.5 and 0.75 V, the pad's resistor, and the pin, switch-side and mux capacitances at 1 MHz at the same levels. It also closes a channel switch whose sides are held at each level and integrates the charge that each side receives within 25 ns. ``model/buffer.sp`` measures the loop gain (as the stability bench), the follower's input capacitance at 100 kHz, the input capacitance with ``inn`` held at 3 MHz, the open-loop output resistance at the loop's crossing, and the offset, each from an operating point whose bias current is checked. ``model/step.sp`` gives the follower with its sampling load a 20 mV step, 0.5 V steps up and down, and 0.25 V steps up and down from 0.5 V, as a channel change makes from the precharge level.
+The command bench ``model`` takes every parameter from block runs at its corner, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the buffer and the bias cell are their extracted layouts and the pad, switch and precharge cells are schematics. ``model/switch.sp`` measures the switches' resistance at 0.25, 0.5 and 0.75 V, the pad's resistor, and the pin, switch-side and mux capacitances at 1 MHz at the same levels. It also closes a channel switch whose sides are held at each level and integrates the charge that each side receives within 25 ns. ``model/buffer.sp`` measures the loop gain (as the stability bench), the follower's input capacitance at 100 kHz, the input capacitance with ``inn`` held at 3 MHz, the open-loop output resistance at the loop's crossing, and the offset, each from an operating point whose bias current is checked. It also reads the buffer's node ``tail`` twice: in an open-loop pair, with ``inn`` held at 0.5 V and ``inp`` swept from 0.4 to 0.6 V, against the held gate; and in the follower with its sampling load, at ac from 10 kHz to 5 MHz, against the mean of its two gates, as a fraction of its own motion. ``model/step.sp`` gives the follower with its sampling load a 20 mV step, 0.5 V steps up and down, and 0.25 V steps up and down from 0.5 V, as a channel change makes from the precharge level.
 
-The follower's ``ugf``, ``f_zero``, ``f2`` and ``f3`` are first fitted by least squares to the linearised response to the 20 mV step (first 400 ns), with ``gain`` and ``r_out`` as measured. That fit starts a second one, to the 20 mV step and the two 0.25 V steps from 0.5 V together (first 300 ns of each), in which ``analysis/channel.py`` integrates the equations of ``channel_buffer`` with the measured slew rates and offset, so the first stage saturates as in ngspice. The bench refuses a fit worse than 2% of the step rms on the small step or 5% on a 0.25 V step. Fitting the loop's crossing and phase margin alone gave a follower without the slow part of the step response (below), so the fit takes the steps, and the model's own loop crossing differs from the transistors' (table). ``c_gate`` is twice the input capacitance added when ``inn`` is held, and ``k`` and ``vt`` are a straight-line fit of the switch's conductance over the three levels. ``c_charge_a`` and ``v_charge_a`` (and the same for side b) are a straight-line fit of the charge on each side over the three levels, as ``c * (vdd - level - v)``. The bench writes them all to ``params.json`` in its run folder.
+The follower's ``ugf``, ``f_zero``, ``f2`` and ``f3`` are first fitted by least squares to the linearised response to the 20 mV step (first 400 ns), with ``gain`` and ``r_out`` as measured. That fit starts a second one, to the 20 mV step and the two 0.25 V steps from 0.5 V together (first 300 ns of each), in which ``analysis/channel.py`` integrates the equations of ``channel_buffer`` with the measured slew rates and offset, so the first stage saturates as in ngspice. The bench refuses a fit worse than 2% of the step rms on the small step or 5% on a 0.25 V step. Fitting the loop's crossing and phase margin alone gave a follower without the slow part of the step response (below), so the fit takes the steps, and the model's own loop crossing differs from the transistors' (table). ``c_gate`` is twice the input capacitance added when ``inn`` is held, and ``k`` and ``vt`` are a straight-line fit of the switch's conductance over the three levels. ``c_charge_a`` and ``v_charge_a`` (and the same for side b) are a straight-line fit of the charge on each side over the three levels, as ``c * (vdd - level - v)``. ``v_ov`` is a least-squares fit of a square-law pair to the swept source, with its level at balance free (refused if worse than 5% of ``v_ov`` rms). The ac response of the source is fitted by least squares to ``static - bias_coupling * s tau_bias / (1 + s tau_bias) - s tau_tail``, linear in the rest for each ``tau_bias`` on a grid, which is then refined by golden section (refused if the rms exceeds a tenth of ``bias_coupling``). ``static``, the source's own dependence on its level, is part of the following input capacitance already and stays out of the model. ``tests/test_channel.py`` checks that the compiled model's pair and ac response follow the two functions that these fits use. The bench writes every parameter to ``params.json`` in its run folder.
 
-The figures below come from ``signoff sim signoff/bruinputmux.toml model --corner tt,ss_cold,ff_hot -j 3`` (buffer and bias extracted, the other cells schematics).
+The figures below come from ``signoff sim signoff/bruinputmux.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model_3`` (buffer, with its slew boost, and bias extracted, the other cells schematics).
 
 .. list-table::
    :header-rows: 1
@@ -466,29 +466,29 @@ The figures below come from ``signoff sim signoff/bruinputmux.toml model --corne
      - 22.1 / 0.433
      - 21.8 / 0.338
    * - loop crossing, MHz / phase margin, degrees (transistors)
-     - 19.60 / 70.1
-     - 17.06 / 75.1
-     - 22.24 / 64.4
+     - 19.28 / 69.2
+     - 16.82 / 74.0
+     - 21.86 / 63.8
    * - first stage ``ugf``, MHz
-     - 17.52
-     - 13.88
-     - 22.92
+     - 17.60
+     - 13.92
+     - 23.07
    * - ``f_zero`` / ``f2`` / ``f3``, MHz
-     - 18.1 / 42.5 / 165
-     - 14.5 / 31.9 / 201
-     - 24.3 / 64.6 / 132
+     - 17.8 / 40.8 / 155
+     - 14.3 / 30.5 / 189
+     - 23.9 / 60.5 / 129
    * - step fit, rms of the step, 20 mV / worse 0.25 V step, %
-     - 0.38 / 1.95
-     - 0.45 / 2.70
-     - 0.39 / 1.45
+     - 0.39 / 1.90
+     - 0.46 / 2.69
+     - 0.42 / 1.46
    * - loop crossing, MHz / phase margin, degrees (model)
-     - 24.41 / 90.2
-     - 19.05 / 93.3
-     - 31.22 / 85.8
+     - 24.38 / 88.6
+     - 19.08 / 92.0
+     - 31.22 / 83.9
    * - slew rate up / down, V/us
-     - 10.95 / 12.02
-     - 7.48 / 7.74
-     - 15.72 / 18.94
+     - 10.87 / 12.16
+     - 7.41 / 7.78
+     - 15.62 / 19.21
    * - open-loop gain, dB
      - 88.1
      - 89.7
@@ -496,19 +496,35 @@ The figures below come from ``signoff sim signoff/bruinputmux.toml model --corne
    * - offset, mV
      - -0.47
      - 0.23
-     - -1.17
+     - -1.16
    * - output resistance, Ohm
-     - 874
-     - 966
-     - 790
+     - 900
+     - 993
+     - 815
    * - input capacitance following / gate, pF
-     - 0.074 / 0.666
-     - 0.072 / 0.604
-     - 0.077 / 0.737
+     - 0.105 / 0.696
+     - 0.104 / 0.632
+     - 0.107 / 0.769
+   * - pair overdrive ``v_ov``, mV (fit rms, mV)
+     - 88.3 (1.12)
+     - 77.5 (1.08)
+     - 97.9 (1.18)
+   * - tail lag ``tau_tail``, ns
+     - 0.870
+     - 0.900
+     - 0.803
+   * - ``bias_coupling``, % / ``tau_bias``, ns
+     - 0.606 / 209
+     - 0.576 / 252
+     - 0.635 / 176
+   * - source's static part / ac fit rms, %
+     - -2.86 / 0.017
+     - -2.80 / 0.016
+     - -2.96 / 0.016
    * - noise, uV rms (an estimate from .noise)
-     - 135.3
-     - 108.6
-     - 161.4
+     - 135.9
+     - 109.0
+     - 162.2
 
 Settling against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -523,23 +539,23 @@ The bench runs the deck of the ``settle`` bench (channel 0 at 0.25 V to channel 
      - ss_cold
      - ff_hot
    * - transistors up / down, ns
-     - 105.8 / 83.1
-     - 115.1 / 107.2
-     - 93.8 / 97.8
+     - 106.8 / 84.3
+     - 117.3 / 107.7
+     - 94.6 / 99.6
    * - model up / down, ns
-     - 103.8 / 83.6
-     - 104.6 / 106.5
-     - 91.6 / 68.1
+     - 111.4 / 77.3
+     - 119.2 / 99.1
+     - 97.6 / 96.1
    * - ``settling_error_pct``
-     - 1.9
-     - 9.1
-     - 30.4
+     - 8.3
+     - 8.0
+     - 3.5
    * - ``model_settling_ns``
-     - 103.8
-     - 106.5
-     - 91.6
+     - 111.4
+     - 119.2
+     - 97.6
 
-``model_settling_time`` is met at the three corners. ``model_settling`` is met at tt and ss_cold, at ss_cold with little margin, and missed at ff_hot on the way down (``Model settles early on the way down at ff_hot`` below). The settling time is read where a tail of a few tenths of a millivolt leaves the 0.24 mV band, so a small change of that tail moves it by several nanoseconds. A change to the buffer or the input network should be followed by this bench at the three corners.
+These come from the same run as the parameters (``--out build/model_3``). ``model_settling_time`` and ``model_settling`` are met at the three corners, simulated with the model and with the transistors (buffer and bias extracted), ``model_settling`` at tt and ss_cold with less than two points to spare, where the model settles early on the way down. The settling time is read where a tail of a few tenths of a millivolt leaves the 0.24 mV band, so a small change of that tail moves it by several nanoseconds. At tt down the transistors' output dips at most 0.17 mV below its final value after its first approach and the model's 0.23 mV, just inside the band. With 5% more ``c_gate`` or 10% more ``tau_tail`` the model's dip leaves the band and its settling time goes to 105 or 99 ns (25 or 17%), in the model deck alone with this run's other parameters, while ss_cold and ff_hot move by less than 2 points. What is left is the follower's own tail: after the 0.25 V step down at tt the transistors' output is still 0.874 mV from its final value at 80 ns and the fitted model's 0.585 mV (``step.txt`` of the same run), so the model follows the late dip of ``muxo`` more closely. A change to the buffer or the input network should be followed by this bench at the three corners.
 
 Noise
 ~~~~~
@@ -667,6 +683,8 @@ Planted compensation fault
 
 ``model_settling_time`` fails at every corner (358 to 623 ns against 250 ns), through the fitted unity-gain frequency, which falls 3.9 times. The model still agrees with the transistors within 4.7% on the faulted buffer.
 
+Those figures predate the slew boost and the tail and bias-line nodes. With both, the model bench on a copy of the tree with the patch applied (``make netlists layout``, then ``signoff sim signoff/bruinputmux.toml model --corner tt``, faulted buffer extracted) gives a first-stage ``ugf`` of 4.33 MHz and model settling of 475.1 ns up and 469.2 ns down, so ``model_settling_time`` fails at tt. The transistors settle at 450.1 ns up but 266.4 ns down, where the boost drives the large capacitor on falling errors and the model's saturating first stage does not follow it, so ``model_settling`` (76.1%) fails as well.
+
 Model failures met
 ~~~~~~~~~~~~~~~~~~
 
@@ -685,10 +703,28 @@ Pulse record stopped at 1.99 ms
 Model missed the tail after the series switch and the clamped buffer
    With the series channel switch and the buffer's clamps and fast start, ``settling_error_pct`` rose to 1.4, 24.5 and 31.1% (tt, ss_cold, ff_hot), the transistors settling later than the model at ss_cold up and ff_hot down. Each block was then simulated alone at ss_cold and ff_hot, with the extracted buffer and its sampling load driven by the ``muxo`` waveform of the transistor run. That block follows the transistor ``out`` within 3 ns of settling time, while the model's follower on the same waveform settled at 84.2 ns against 112.4 ns at ss_cold up and within 4.2% in the three other cases. Removing ``MCLAMP``, ``MCLST`` or the 0.24 pF of tail wiring capacitance from the extracted buffer moved its settling by less than 2 ns and its input charge by less than 2 fC, so the clamps are not the cause. Two causes were found. The channel switch closing with both sides held at a level gives each side 3 to 5 times the charge that the model took from the control capacitance (18.7 and 9.7 fC on the pin and ``muxo`` sides at ss_cold and 0.75 V, against 3.5 fC each), because the middle node, held at 1.09 V off at ss_cold and 1.60 V at ff_hot, empties into both sides, so ``muxo`` jumped 17 to 31 mV further in the transistors. In the follower, the mirror node swings 24 mV in the 20 mV step and recovers with a time constant near 19 ns at ss_cold, which is the slow part of the step response. After a 0.25 V step from 0.5 V the transistors slew until about 70 mV of error and then close faster than the model fitted on the 20 mV step alone, so at ss_cold up they follow the overshoot of ``muxo`` and the model did not. The switch now gives each side its measured charge, and the follower is fitted on its 20 mV and 0.25 V steps together with slewing. The errors are now 1.9, 9.1 and 30.4%.
 
-Model settles early on the way down at ff_hot
-   At ff_hot down the model settles at 68.1 ns against 97.8 ns. On the transistor ``muxo`` waveform the model's follower gives 101.7 ns, so the input is the cause. Between 30 and 60 ns after connect the transistors' ``muxo`` lies 0.6 to 0.9 mV below the model's, and in the block run the follower's input takes back about 16 fC between 10 and 60 ns against 11 fC in the model, as its pair returns to balance. The extra charge comes from neither clamp nor the tail's wiring capacitance. With ``c_gate`` set to 1.1 pF by hand in place of the measured 0.74 pF the model gives 96.6 ns, but no block measurement supports that value. A least-squares fit of the model's gate charge to the follower's input charge in the 0.25 V steps gives 0.54 to 0.66 pF, so the larger value is not used and the row stays missed at ff_hot.
+Model settled early on the way down at ff_hot
+   At ff_hot down the model settles at 68.1 ns against 97.8 ns. On the transistor ``muxo`` waveform the model's follower gives 101.7 ns, so the input is the cause. Between 30 and 60 ns after connect the transistors' ``muxo`` lies 0.6 to 0.9 mV below the model's, and in the block run the follower's input takes back about 16 fC between 10 and 60 ns against 11 fC in the model, as its pair returns to balance. The extra charge comes from neither clamp nor the tail's wiring capacitance. With ``c_gate`` set to 1.1 pF by hand in place of the measured 0.74 pF the model gives 96.6 ns, but no block measurement supports that value. A least-squares fit of the model's gate charge to the follower's input charge in the 0.25 V steps gives 0.54 to 0.66 pF, so the larger value is not used and the row stays missed at ff_hot. With the buffer's slew boost merged, ``signoff sim signoff/bruinputmux.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model_1`` gave 0.7, 4.6 and 30.4%, ff_hot down at 69.3 ns against 99.6 ns. In a scratch run of the extracted buffer and its sampling load driven by that run's transistor ``muxo`` at ff_hot down, the input took back 13.2 fC between 10 and 60 ns against 7.0 fC for the model's follower on the same waveform. The notes below are the attempts that followed.
 
-Not run: the model with mismatch, the model at the crossing corners, the model's pulse record against a transistor pulse run with the sampler's charge sharing, and the planted compensation fault with this model (the patch still applies).
+Gate charge from the first stage's current split (tried)
+   The tail of the earlier model was set from the first stage's split s = tanh(error / v_lin), with a square-law half on each side: the mean of ``inp + v_ov sqrt(1 - s)`` and ``out + v_ov sqrt(1 + s)`` weighted by each half's share, which keeps the gate capacitance with ``inn`` held at ``c_gate`` / 2. ``v_ov`` came from the open-loop pair's source swept against its held gate (0.099 V at ff_hot, scratch deck). The model deck alone at ff_hot then settled down at 68.6 ns (31.1%), no closer. In that sweep the transistors' source sits 14 and 26 mV above its balance at 30 and 60 mV of error where the earlier tail gave 12 and 23 mV, so the static shape of the gate charge was not what was missing.
+
+Tail lagging its gates (fixed)
+   In the scratch run driven by the transistor ``muxo`` at ff_hot down, the pair's source rose 41 mV above its balance 5 ns after connect, at 70 mV of error where the DC sweep gives 29 mV, and the input's gate charge (its charge less ``c_input`` times its swing) reached -30 fC against -20 fC in the model. The kit's device currents in that run show why: the two halves carried 88.6 uA against the tail's 77.9 uA. The source node, with the pair's n-well tied to it, holds about 0.8 pF, and as it follows the input down at 13 V/us it discharges through the conducting half, whose overdrive rises with that current. The tail is now a node with that capacitance (``tau_tail``, 0.80 ns at ff_hot, from the ac response). This alone, with the measured ``v_ov`` and ``tau_tail`` and no bias node, gave 88.8 ns down at ff_hot in the model deck (10.8%).
+
+Tail current raised while the bias line recovers (fixed)
+   In the same run the tail current rose from 77.2 uA before connect to 78.8 uA at 30 ns and fell back towards its final 76.7 uA with a time constant near 200 ns, as ``vbp``, pulled down 1.4 mV by the swing of the tail and the output, recovered through its filter. The source stayed 1.4 mV above its balance at 100 ns, long after the error had closed, and the input went on taking charge back. The follower's ac response shows it too: the source against the mean of its gates goes from -2.94% of its motion at 10 kHz to -3.53% at 3 MHz with a corner near 180 ns. The ``bias`` node carries it. With both changes, ``signoff sim signoff/bruinputmux.toml model --corner ff_hot --out build/model_ff1`` gave 96.1 ns down and 97.6 ns up at ff_hot (3.5%), and the three corners give 8.3, 8.0 and 3.5% (tables above). The transistor ``muxo`` at tt down then lies within 0.12 mV of the model's from 60 ns on.
+
+High-pass node gave a wrong response
+   With the bias line's swing written on its own node as ``I(bias) <+ V(bias) + ddt(tau_bias * (V(bias) - V(tail)))``, the compiled model (OpenVAF, run by ngspice) settled in 182 ns at ff_hot, the same with ``bias_coupling`` and ``tau_tail`` at zero, when the node feeds nothing. Without the node's term in the tail current, or without the tail's capacitance term, it settled as expected. The node now follows the tail's level, ``I(bias) <+ V(bias) - V(tail) + ddt(tau_bias * V(bias))``, and the swing is their difference, which gives the response of the fit. ``tests/test_channel.py`` simulates the compiled model's ac response of ``tail`` against the fitted function, and fails with the coupling's sign changed or the tail's capacitance halved.
+
+Follower fitted with its tail weighted (tried)
+   To bring the follower's last millivolt closer, the step fit was tried with each point weighted by 1 / (its distance from the final value + a floor of 0.2, 0.5 or 2% of the step), on the block runs of the three-corner run. In the model deck alone, ss_cold up then settled at 79 to 80 ns against 117.3 ns (32 to 33%) with every floor, and ff_hot down at 68.0, 89.4 and 93.2 ns, while tt came to 2.0 to 2.9%. The fit stays unweighted.
+
+``muxo`` capacitance linear in voltage (tried)
+   The mux capacitance falls with the level by 68, 88 and 61 fF/V (tt, ss_cold, ff_hot, the same block runs), and the model takes it constant at 0.5 V. With the slope added, the model deck alone gave 6.2, 9.4 and 3.2%: tt came closer and ss_cold went further, both within the follower's own error above, so the capacitance stays constant.
+
+Not run: the model with mismatch, the model at the crossing corners, the model's pulse record against a transistor pulse run with the sampler's charge sharing, the planted compensation fault with this model at ss_cold and ff_hot, and the ``fft``, ``make model-linearity`` and ``make model-pulse`` records with the tail and bias-line nodes (their figures above are from the model before them).
 
 Sequencer flow
 --------------
