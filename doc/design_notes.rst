@@ -428,7 +428,7 @@ The command bench ``model`` takes every parameter from block runs at its corner,
 
 The follower's ``ugf``, ``f_zero``, ``f2`` and ``f3`` are first fitted by least squares to the linearised response to the 20 mV step (first 400 ns), with ``gain`` and ``r_out`` as measured. That fit starts a second one, to the 20 mV step and the two 0.25 V steps from 0.5 V together (first 300 ns of each), in which ``analysis/channel.py`` integrates the equations of ``channel_buffer`` with the measured slew rates and offset, so the first stage saturates as in ngspice. The bench refuses a fit worse than 2% of the step rms on the small step or 5% on a 0.25 V step. Fitting the loop's crossing and phase margin alone gave a follower without the slow part of the step response (below), so the fit takes the steps, and the model's own loop crossing differs from the transistors' (table). ``c_gate`` is twice the input capacitance added when ``inn`` is held, and ``k`` and ``vt`` are a straight-line fit of the switch's conductance over the three levels. ``c_charge_a`` and ``v_charge_a`` (and the same for side b) are a straight-line fit of the charge on each side over the three levels, as ``c * (vdd - level - v)``. ``v_ov`` is a least-squares fit of a square-law pair to the swept source, with its level at balance free (refused if worse than 5% of ``v_ov`` rms). The ac response of the source is fitted by least squares to ``static - bias_coupling * s tau_bias / (1 + s tau_bias) - s tau_tail``, linear in the rest for each ``tau_bias`` on a grid, which is then refined by golden section (refused if the rms exceeds a tenth of ``bias_coupling``). ``static``, the source's own dependence on its level, is part of the following input capacitance already and stays out of the model. ``tests/test_channel.py`` checks that the compiled model's pair and ac response follow the two functions that these fits use. The bench writes every parameter to ``params.json`` in its run folder.
 
-The figures below come from ``signoff sim signoff/bruinputmux.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model_3`` (buffer, with its slew boost, and bias extracted, the other cells schematics).
+The figures below come from ``signoff sim signoff/bruinputmux.toml model --corner tt,ss_cold,ff_hot -j 3`` (buffer and bias extracted, the other cells schematics).
 
 .. list-table::
    :header-rows: 1
@@ -466,29 +466,29 @@ The figures below come from ``signoff sim signoff/bruinputmux.toml model --corne
      - 22.1 / 0.433
      - 21.8 / 0.338
    * - loop crossing, MHz / phase margin, degrees (transistors)
-     - 19.28 / 69.2
-     - 16.82 / 74.0
-     - 21.86 / 63.8
+     - 19.60 / 70.1
+     - 17.06 / 75.1
+     - 22.24 / 64.4
    * - first stage ``ugf``, MHz
-     - 17.60
-     - 13.92
-     - 23.07
+     - 17.52
+     - 13.88
+     - 22.92
    * - ``f_zero`` / ``f2`` / ``f3``, MHz
-     - 17.8 / 40.8 / 155
-     - 14.3 / 30.5 / 189
-     - 23.9 / 60.5 / 129
+     - 18.1 / 42.5 / 165
+     - 14.5 / 31.9 / 201
+     - 24.3 / 64.6 / 132
    * - step fit, rms of the step, 20 mV / worse 0.25 V step, %
-     - 0.39 / 1.90
-     - 0.46 / 2.69
-     - 0.42 / 1.46
+     - 0.38 / 1.95
+     - 0.45 / 2.70
+     - 0.39 / 1.45
    * - loop crossing, MHz / phase margin, degrees (model)
-     - 24.38 / 88.6
-     - 19.08 / 92.0
-     - 31.22 / 83.9
+     - 24.41 / 90.2
+     - 19.06 / 93.3
+     - 31.22 / 85.8
    * - slew rate up / down, V/us
-     - 10.87 / 12.16
-     - 7.41 / 7.78
-     - 15.62 / 19.21
+     - 10.95 / 12.02
+     - 7.48 / 7.74
+     - 15.72 / 18.94
    * - open-loop gain, dB
      - 88.1
      - 89.7
@@ -496,35 +496,35 @@ The figures below come from ``signoff sim signoff/bruinputmux.toml model --corne
    * - offset, mV
      - -0.47
      - 0.23
-     - -1.16
+     - -1.17
    * - output resistance, Ohm
-     - 900
-     - 993
-     - 815
+     - 874
+     - 966
+     - 790
    * - input capacitance following / gate, pF
-     - 0.105 / 0.696
-     - 0.104 / 0.632
-     - 0.107 / 0.769
+     - 0.074 / 0.666
+     - 0.072 / 0.604
+     - 0.077 / 0.737
    * - pair overdrive ``v_ov``, mV (fit rms, mV)
-     - 88.3 (1.12)
-     - 77.5 (1.08)
-     - 97.9 (1.18)
+     - 88.4 (1.10)
+     - 77.5 (1.07)
+     - 98.0 (1.17)
    * - tail lag ``tau_tail``, ns
-     - 0.870
-     - 0.900
-     - 0.803
+     - 0.853
+     - 0.881
+     - 0.788
    * - ``bias_coupling``, % / ``tau_bias``, ns
-     - 0.606 / 209
-     - 0.576 / 252
-     - 0.635 / 176
+     - 0.595 / 201
+     - 0.570 / 239
+     - 0.621 / 171
    * - source's static part / ac fit rms, %
-     - -2.86 / 0.017
-     - -2.80 / 0.016
+     - -2.86 / 0.018
+     - -2.80 / 0.018
      - -2.96 / 0.016
    * - noise, uV rms (an estimate from .noise)
-     - 135.9
-     - 109.0
-     - 162.2
+     - 135.3
+     - 108.6
+     - 161.4
 
 Settling against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -539,23 +539,23 @@ The bench runs the deck of the ``settle`` bench (channel 0 at 0.25 V to channel 
      - ss_cold
      - ff_hot
    * - transistors up / down, ns
-     - 106.8 / 84.3
-     - 117.3 / 107.7
-     - 94.6 / 99.6
+     - 105.8 / 83.1
+     - 115.1 / 107.2
+     - 93.8 / 97.8
    * - model up / down, ns
-     - 111.4 / 77.3
-     - 119.2 / 99.1
-     - 97.6 / 96.1
+     - 109.1 / 77.3
+     - 114.2 / 100.0
+     - 96.0 / 95.0
    * - ``settling_error_pct``
-     - 8.3
-     - 8.0
-     - 3.5
+     - 7.0
+     - 6.7
+     - 2.9
    * - ``model_settling_ns``
-     - 111.4
-     - 119.2
-     - 97.6
+     - 109.1
+     - 114.2
+     - 96.0
 
-These come from the same run as the parameters (``--out build/model_3``). ``model_settling_time`` and ``model_settling`` are met at the three corners, simulated with the model and with the transistors (buffer and bias extracted), ``model_settling`` at tt and ss_cold with less than two points to spare, where the model settles early on the way down. The settling time is read where a tail of a few tenths of a millivolt leaves the 0.24 mV band, so a small change of that tail moves it by several nanoseconds. At tt down the transistors' output dips at most 0.17 mV below its final value after its first approach and the model's 0.23 mV, just inside the band. With 5% more ``c_gate`` or 10% more ``tau_tail`` the model's dip leaves the band and its settling time goes to 105 or 99 ns (25 or 17%), in the model deck alone with this run's other parameters, while ss_cold and ff_hot move by less than 2 points. What is left is the follower's own tail: after the 0.25 V step down at tt the transistors' output is still 0.874 mV from its final value at 80 ns and the fitted model's 0.585 mV (``step.txt`` of the same run), so the model follows the late dip of ``muxo`` more closely. A change to the buffer or the input network should be followed by this bench at the three corners.
+These come from the same run as the parameters. ``model_settling_time`` and ``model_settling`` are met at the three corners, simulated with the model and with the transistors (buffer and bias extracted), ``model_settling`` with 3 to 7 points to spare, the model settling early on the way down at tt and ss_cold. The settling time is read where a tail of a few tenths of a millivolt leaves the 0.24 mV band, so a small change of that tail moves it by several nanoseconds. On the buffer with the slew boost (``overload`` attempt 4, not kept) the same model gave 8.3, 8.0 and 3.5%. There, at tt down the transistors' output dipped at most 0.17 mV below its final value after its first approach and the model's 0.23 mV, just inside the band, and 5% more ``c_gate`` or 10% more ``tau_tail`` moved the model's settling to 105 or 99 ns (25 or 17%) in the model deck alone. What is left is the follower's own tail: after the 0.25 V step down at tt the transistors' output was still 0.874 mV from its final value at 80 ns and the fitted model's 0.585 mV. A change to the buffer or the input network should be followed by this bench at the three corners.
 
 Noise
 ~~~~~
@@ -683,7 +683,7 @@ Planted compensation fault
 
 ``model_settling_time`` fails at every corner (358 to 623 ns against 250 ns), through the fitted unity-gain frequency, which falls 3.9 times. The model still agrees with the transistors within 4.7% on the faulted buffer.
 
-Those figures predate the slew boost and the tail and bias-line nodes. With both, the model bench on a copy of the tree with the patch applied (``make netlists layout``, then ``signoff sim signoff/bruinputmux.toml model --corner tt``, faulted buffer extracted) gives a first-stage ``ugf`` of 4.33 MHz and model settling of 475.1 ns up and 469.2 ns down, so ``model_settling_time`` fails at tt. The transistors settle at 450.1 ns up but 266.4 ns down, where the boost drives the large capacitor on falling errors and the model's saturating first stage does not follow it, so ``model_settling`` (76.1%) fails as well.
+Those figures predate the tail and bias-line nodes. With them, on the buffer with the slew boost (attempt 4 under "Precharge error after an overload", not kept), the model bench on a copy of the tree with the patch applied (``make netlists layout``, then ``signoff sim signoff/bruinputmux.toml model --corner tt``, faulted buffer extracted) gives a first-stage ``ugf`` of 4.33 MHz and model settling of 475.1 ns up and 469.2 ns down, so ``model_settling_time`` fails at tt. The transistors settle at 450.1 ns up but 266.4 ns down, where the boost drives the large capacitor on falling errors and the model's saturating first stage does not follow it, so ``model_settling`` (76.1%) fails as well.
 
 Model failures met
 ~~~~~~~~~~~~~~~~~~
@@ -704,7 +704,7 @@ Model missed the tail after the series switch and the clamped buffer
    With the series channel switch and the buffer's clamps and fast start, ``settling_error_pct`` rose to 1.4, 24.5 and 31.1% (tt, ss_cold, ff_hot), the transistors settling later than the model at ss_cold up and ff_hot down. Each block was then simulated alone at ss_cold and ff_hot, with the extracted buffer and its sampling load driven by the ``muxo`` waveform of the transistor run. That block follows the transistor ``out`` within 3 ns of settling time, while the model's follower on the same waveform settled at 84.2 ns against 112.4 ns at ss_cold up and within 4.2% in the three other cases. Removing ``MCLAMP``, ``MCLST`` or the 0.24 pF of tail wiring capacitance from the extracted buffer moved its settling by less than 2 ns and its input charge by less than 2 fC, so the clamps are not the cause. Two causes were found. The channel switch closing with both sides held at a level gives each side 3 to 5 times the charge that the model took from the control capacitance (18.7 and 9.7 fC on the pin and ``muxo`` sides at ss_cold and 0.75 V, against 3.5 fC each), because the middle node, held at 1.09 V off at ss_cold and 1.60 V at ff_hot, empties into both sides, so ``muxo`` jumped 17 to 31 mV further in the transistors. In the follower, the mirror node swings 24 mV in the 20 mV step and recovers with a time constant near 19 ns at ss_cold, which is the slow part of the step response. After a 0.25 V step from 0.5 V the transistors slew until about 70 mV of error and then close faster than the model fitted on the 20 mV step alone, so at ss_cold up they follow the overshoot of ``muxo`` and the model did not. The switch now gives each side its measured charge, and the follower is fitted on its 20 mV and 0.25 V steps together with slewing. The errors are now 1.9, 9.1 and 30.4%.
 
 Model settled early on the way down at ff_hot
-   At ff_hot down the model settles at 68.1 ns against 97.8 ns. On the transistor ``muxo`` waveform the model's follower gives 101.7 ns, so the input is the cause. Between 30 and 60 ns after connect the transistors' ``muxo`` lies 0.6 to 0.9 mV below the model's, and in the block run the follower's input takes back about 16 fC between 10 and 60 ns against 11 fC in the model, as its pair returns to balance. The extra charge comes from neither clamp nor the tail's wiring capacitance. With ``c_gate`` set to 1.1 pF by hand in place of the measured 0.74 pF the model gives 96.6 ns, but no block measurement supports that value. A least-squares fit of the model's gate charge to the follower's input charge in the 0.25 V steps gives 0.54 to 0.66 pF, so the larger value is not used and the row stays missed at ff_hot. With the buffer's slew boost merged, ``signoff sim signoff/bruinputmux.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model_1`` gave 0.7, 4.6 and 30.4%, ff_hot down at 69.3 ns against 99.6 ns. In a scratch run of the extracted buffer and its sampling load driven by that run's transistor ``muxo`` at ff_hot down, the input took back 13.2 fC between 10 and 60 ns against 7.0 fC for the model's follower on the same waveform. The notes below are the attempts that followed.
+   At ff_hot down the model settles at 68.1 ns against 97.8 ns. On the transistor ``muxo`` waveform the model's follower gives 101.7 ns, so the input is the cause. Between 30 and 60 ns after connect the transistors' ``muxo`` lies 0.6 to 0.9 mV below the model's, and in the block run the follower's input takes back about 16 fC between 10 and 60 ns against 11 fC in the model, as its pair returns to balance. The extra charge comes from neither clamp nor the tail's wiring capacitance. With ``c_gate`` set to 1.1 pF by hand in place of the measured 0.74 pF the model gives 96.6 ns, but no block measurement supports that value. A least-squares fit of the model's gate charge to the follower's input charge in the 0.25 V steps gives 0.54 to 0.66 pF, so the larger value is not used and the row stays missed at ff_hot. On the buffer with the slew boost, ``signoff sim signoff/bruinputmux.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model_1`` gave 0.7, 4.6 and 30.4%, ff_hot down at 69.3 ns against 99.6 ns. In a scratch run of the extracted buffer and its sampling load driven by that run's transistor ``muxo`` at ff_hot down, the input took back 13.2 fC between 10 and 60 ns against 7.0 fC for the model's follower on the same waveform. The notes below are the attempts that followed.
 
 Gate charge from the first stage's current split (tried)
    The tail of the earlier model was set from the first stage's split s = tanh(error / v_lin), with a square-law half on each side: the mean of ``inp + v_ov sqrt(1 - s)`` and ``out + v_ov sqrt(1 + s)`` weighted by each half's share, which keeps the gate capacitance with ``inn`` held at ``c_gate`` / 2. ``v_ov`` came from the open-loop pair's source swept against its held gate (0.099 V at ff_hot, scratch deck). The model deck alone at ff_hot then settled down at 68.6 ns (31.1%), no closer. In that sweep the transistors' source sits 14 and 26 mV above its balance at 30 and 60 mV of error where the earlier tail gave 12 and 23 mV, so the static shape of the gate charge was not what was missing.
@@ -713,7 +713,7 @@ Tail lagging its gates (fixed)
    In the scratch run driven by the transistor ``muxo`` at ff_hot down, the pair's source rose 41 mV above its balance 5 ns after connect, at 70 mV of error where the DC sweep gives 29 mV, and the input's gate charge (its charge less ``c_input`` times its swing) reached -30 fC against -20 fC in the model. The kit's device currents in that run show why: the two halves carried 88.6 uA against the tail's 77.9 uA. The source node, with the pair's n-well tied to it, holds about 0.8 pF, and as it follows the input down at 13 V/us it discharges through the conducting half, whose overdrive rises with that current. The tail is now a node with that capacitance (``tau_tail``, 0.80 ns at ff_hot, from the ac response). This alone, with the measured ``v_ov`` and ``tau_tail`` and no bias node, gave 88.8 ns down at ff_hot in the model deck (10.8%).
 
 Tail current raised while the bias line recovers (fixed)
-   In the same run the tail current rose from 77.2 uA before connect to 78.8 uA at 30 ns and fell back towards its final 76.7 uA with a time constant near 200 ns, as ``vbp``, pulled down 1.4 mV by the swing of the tail and the output, recovered through its filter. The source stayed 1.4 mV above its balance at 100 ns, long after the error had closed, and the input went on taking charge back. The follower's ac response shows it too: the source against the mean of its gates goes from -2.94% of its motion at 10 kHz to -3.53% at 3 MHz with a corner near 180 ns. The ``bias`` node carries it. With both changes, ``signoff sim signoff/bruinputmux.toml model --corner ff_hot --out build/model_ff1`` gave 96.1 ns down and 97.6 ns up at ff_hot (3.5%), and the three corners give 8.3, 8.0 and 3.5% (tables above). The transistor ``muxo`` at tt down then lies within 0.12 mV of the model's from 60 ns on.
+   In the same run the tail current rose from 77.2 uA before connect to 78.8 uA at 30 ns and fell back towards its final 76.7 uA with a time constant near 200 ns, as ``vbp``, pulled down 1.4 mV by the swing of the tail and the output, recovered through its filter. The source stayed 1.4 mV above its balance at 100 ns, long after the error had closed, and the input went on taking charge back. The follower's ac response shows it too: the source against the mean of its gates goes from -2.94% of its motion at 10 kHz to -3.53% at 3 MHz with a corner near 180 ns. The ``bias`` node carries it. With both changes, ``signoff sim signoff/bruinputmux.toml model --corner ff_hot --out build/model_ff1`` gave 96.1 ns down and 97.6 ns up at ff_hot (3.5%), and the three corners gave 8.3, 8.0 and 3.5% on that buffer and give 7.0, 6.7 and 2.9% on this one (tables above). The transistor ``muxo`` at tt down then lies within 0.12 mV of the model's from 60 ns on.
 
 High-pass node gave a wrong response
    With the bias line's swing written on its own node as ``I(bias) <+ V(bias) + ddt(tau_bias * (V(bias) - V(tail)))``, the compiled model (OpenVAF, run by ngspice) settled in 182 ns at ff_hot, the same with ``bias_coupling`` and ``tau_tail`` at zero, when the node feeds nothing. Without the node's term in the tail current, or without the tail's capacitance term, it settled as expected. The node now follows the tail's level, ``I(bias) <+ V(bias) - V(tail) + ddt(tau_bias * V(bias))``, and the swing is their difference, which gives the response of the fit. ``tests/test_channel.py`` simulates the compiled model's ac response of ``tail`` against the fitted function, and fails with the coupling's sign changed or the tail's capacitance halved.
