@@ -174,7 +174,7 @@ The drawn core was reviewed with the buffer and the bias cell extracted, by simu
      - After an overloaded channel the output must come back 1.1 to 1.5 V while ``pre`` is high, at 6.4 to 19 V/us, which takes 60 to 170 ns against 62.5 ns of precharge. The pair then drags the floating ``muxo`` 22 to 115 mV from ``vpre`` before connect.
      - serious
      - Partly mended: the clamp bounds the excursion to 1.15 to 1.49 V. The output is still moving when ``pre`` falls, because the buffer slews about 9 V/us down and, into the sampling capacitor, 7 V/us up at ss_cold. A slew boost from a comparator pair on the inputs met the row at tt and ff_hot on the extracted buffer but not at ss_cold, where its rising side does not act, and slowed settling after an overload by 29% there, so it was not kept. Meeting the row needs about 12.5 V/us, that is, more current in the folds and the output stage.
-     - ``overload.precharge_error_mv`` under the project's row ``overload_precharge_error`` (10 mV), missed at -27.6, 40.9 and -18.3 mV (tt, ss_cold, ff_hot, extracted) and on the pending list, with four attempts in the design notes and in the row's out-of-reach records.
+     - ``overload.precharge_error_mv`` under the project's row ``overload_precharge_error`` (10 mV), missed at -27.6, 40.9 and -18.3 mV (tt, ss_cold, ff_hot, extracted) and on the pending list, with four attempts in the design notes.
    * - 27
      - An off channel at -0.3 V through 10 kOhm moves the output of a channel converting 0.5 V by -10.3 mV at ff_hot, because the off nfet_01v8_lvt's source falls below its grounded gate.
      - serious
@@ -195,3 +195,9 @@ The drawn core was reviewed with the buffer and the bias cell extracted, by simu
      - serious
      - The counter is sized from the longest wait, and a wait that does not fit it, or a fast window longer than the buffer wait, stops the elaboration.
      - ``logic_bench``: ``make sequencer-bench`` runs the self-checking bench with the shipped waits and again with a bias wait of 5, a buffer wait of 40 and a window of 33 cycles, and both runs count in ``sequencer.failures``. With the old counter the second run fails 91568 comparisons. ``tests/test_sequencer.py`` checks the refusal at elaboration.
+ROW31
+   * - 32
+     - The channel model agreed with the transistors within 9.2% at ff_hot against the locked 10%. With the series channel switch and the clamped buffer it missed by 24.5% at ss_cold and 31.1% at ff_hot, settling early, because the switch gave each side 3 to 5 times the charge that the model took at connect and the model's pair had no lag of its common source and no recovery of its bias line.
+     - serious
+     - The switch model gives each side the charge measured as a switch closes with both sides held. The follower is fitted on its 20 mV step and its 0.25 V steps from the precharge level together, with slewing. The pair's common source is a node with its measured capacitance, and the tail current follows the bias line's recovery from the tail's swing, both measured in the buffer's block run. No parameter is set by hand.
+     - ``model`` under ``model_settling`` (10%): 7.0, 6.7 and 2.9% at tt, ss_cold and ff_hot, buffer and bias extracted, short of the 5% aimed at on the way down at tt and ss_cold; ``tests/test_channel.py`` checks the compiled model against the fitted functions.
