@@ -153,10 +153,49 @@ Power-down and wake-up
 
 The figure shows a wake-up at tt with channel 0 at 0.75 V (``wakeup`` bench, buffer and bias extracted, other cells schematic).
 
+Overload
+~~~~~~~~
+
+An input may be driven anywhere within the absolute maximum ratings, connected or not. While a connected channel is above about 1 V, an input clamp in the buffer takes over from the pair, so the loop stays closed, the output rests 0.15 to 0.23 V above the clamp level (1.33, 1.15 and 1.49 V at tt, ss_cold and ff_hot) and the bias lines stay at their operating points. An off channel beyond either rail is held off by the channel switch, whose middle node is kept a threshold below ``vdd``, so it does not reach ``muxo`` or move the channel being converted.
+
+The ``overload`` bench connects a channel at vdd + 0.3 V through 10 kOhm for 5 us and then changes to a channel at 0.25 V. A second macro on the same controls changes from a channel at 0.05 V to one at 0.75 V, and it has an off channel at -0.3 V throughout. Settling and the error as ``ready`` rises are measured as after an ordinary change. The figures come from the ``.ci/run`` of the electrical characteristics below (buffer and bias extracted, other cells schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit (project)
+   * - Settling to 0.24 mV from connect, top / bottom change, ns
+     - 113.4 / 107.4
+     - 99.9 / 113.7
+     - 104.2 / 94.9
+     - 250 max
+   * - Output error as ``ready`` rises, top / bottom change, mV
+     - 0.105 / 0.047
+     - 0.161 / 0.059
+     - 0.075 / 0.040
+     - 0.24 max
+   * - ``muxo - vpre`` just before connect, top / bottom change, mV
+     - -27.6 / 8.1
+     - -29.9 / 40.9
+     - -18.3 / 2.9
+     - -10 to 10, missed
+   * - Shift of the converting channel, an off channel at vdd + 0.3 V / -0.3 V, mV
+     - 0.000012 / 0
+     - 0.000014 / 0
+     - -0.00039 / 0
+     - -0.24 to 0.24
+
+The change that follows an overload settles within 8% of an ordinary change (105.8, 115.1 and 97.8 ns), and its first conversion is within 0.161 mV. The output is still returning from the clamped level, or rising from 0.05 V, when ``pre`` falls, so ``muxo`` starts that change up to 41 mV from ``vpre`` (ss_cold), beyond the 10 mV that an ordinary change keeps. The row is open (``signoff/pending``). A channel connected below 0.05 V was not simulated (absolute maximum ratings).
+
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the ``.ci/run`` of 2026-12-25 (29 minutes, ``SIGNOFF OPEN`` with the noise row alone open) on a clean clone, unless its source names another run. "Extracted" means the buffer and the bias cell as extracted layouts (capacitance only) with the pads, channel switches and precharge switch as schematics, since those three cells are not drawn yet. "Schematic" means every cell as a schematic. The sequencer is the RTL in ngspice's d_cosim, except in the ``supply`` and ``gatewake`` benches, which simulate the routed netlist on the kit's standard-cell models. Corners: tt is 1.8 V, 27 C, typical models and passives; ss_cold is 1.62 V, -40 C, slow models, high passives; ff_hot is 1.98 V, 85 C, fast models, low passives. Min and max are over the corners at which the row is simulated, and a blank means that no run gives the figure.
+Every figure below comes from the ``.ci/run`` of 2026-12-25 on a clean clone of commit d55aa63 (30 minutes, ``SIGNOFF OPEN`` with the noise row and the precharge error after an overload open), unless its source names another run. "Extracted" means the buffer and the bias cell as extracted layouts (capacitance only) with the pads, channel switches and precharge switch as schematics, since those three cells are not drawn yet. "Schematic" means every cell as a schematic. The sequencer is the RTL in ngspice's d_cosim, except in the ``supply`` and ``gatewake`` benches, which simulate the routed netlist on the kit's standard-cell models. Corners: tt is 1.8 V, 27 C, typical models and passives; ss_cold is 1.62 V, -40 C, slow models, high passives; ff_hot is 1.98 V, 85 C, fast models, low passives. Min and max are over the corners at which the row is simulated, and a blank means that no run gives the figure.
 
 .. list-table::
    :header-rows: 1
@@ -182,28 +221,56 @@ Every figure below comes from the ``.ci/run`` of 2026-12-25 (29 minutes, ``SIGNO
      -
      - 10
      - kOhm
-     - specification; ``settle`` at 20 kOhm gives 142.8 ns (below)
+     - specification; ``settle`` at 20 kOhm gives 151.1 ns (below)
    * - Settling to 0.24 mV from connect
      - 0.25 to 0.75 V and back, 10 kOhm, 2 pF
-     - 84.8
-     - 90.7
-     - 104.4
+     - 97.8
+     - 105.8
+     - 115.1
      - ns
      - ``settle``, extracted; limit 250 ns
    * - Output error as ``ready`` rises after a change
      - as above
-     - 0.035
-     - 0.038
-     - 0.054
+     - 0.031
+     - 0.034
+     - 0.044
      - mV
      - ``settle``, extracted; limit 0.24 mV
    * - ``muxo - vpre`` just before connect
      - as above
-     - 1.55
-     - 3.48
-     - 6.09
+     - -3.48
+     - -1.70
+     - 0.80
      - mV
      - ``settle``, extracted; limit 10 mV
+   * - Settling to 0.24 mV after an overloaded channel
+     - from vdd + 0.3 V for 5 us, or from 0.05 V, then a full-range change
+     - 104.2
+     - 113.4
+     - 113.7
+     - ns
+     - ``overload``, extracted; limit 250 ns (project)
+   * - Output error as ``ready`` rises after an overloaded channel
+     - as above
+     - 0.075
+     - 0.105
+     - 0.161
+     - mV
+     - ``overload``, extracted; limit 0.24 mV (project)
+   * - ``muxo - vpre`` before the connect that follows an overload
+     - as above
+     - -27.6
+     - -27.6
+     - 40.9
+     - mV
+     - ``overload``, extracted; limit 10 mV either way (project), missed
+   * - Shift of a converting channel with an off channel beyond a rail
+     - off channel at vdd + 0.3 V or -0.3 V through 10 kOhm
+     - -0.00039
+     - 0.000012
+     - 0.000014
+     - mV
+     - ``overload``, extracted; limit 0.24 mV either way (project)
    * - Pulse test: spread of three codes after a full-range change
      - 8 changes, bottom-plate sampler, ideal 10-bit quantiser
      - 0
@@ -213,84 +280,84 @@ Every figure below comes from the ``.ci/run`` of 2026-12-25 (29 minutes, ``SIGNO
      - ``pulse``, extracted; limit 1 LSB
    * - Spread of the held samples within one change
      - as above
-     - 0.053
-     - 0.076
-     - 0.122
+     - 0.046
+     - 0.065
+     - 0.109
      - LSB
      - ``pulse``, extracted; limit 0.25 LSB
    * - Buffer offset, \|mean\| + 3 sigma
      - 30 mismatch samples
-     - 3.38
-     - 3.78
-     - 4.49
+     - 4.28
+     - 4.86
+     - 5.58
      - mV
      - ``offset``, extracted; limit 6 mV
    * - Channel-to-channel offset
      - all eight channels at 0.5 V
      -
      -
-     - 0.019
+     - 0.045
      - mV
      - ``chanoffset`` at ff_hot, extracted; limit 0.24 mV
    * - Endpoint INL
      - 0.25 to 0.75 V
-     - 0.0086
-     - 0.0117
-     - 0.0208
+     - 0.0048
+     - 0.0048
+     - 0.0082
      - mV
      - ``inl``, extracted; limit 0.49 mV
    * - Output noise on 2 pF
      - all sources, to 1 GHz
-     - 109.6
-     - 136.7
-     - 163.3
+     - 108.6
+     - 135.3
+     - 161.4
      - uV rms
      - ``noise`` (.noise), extracted; limit 100 uV, missed
    * - Wake-up to 0.24 mV
      - from ``pd`` falling
-     - 4.37
-     - 4.38
-     - 4.42
+     - 2.824
+     - 2.835
+     - 2.843
      - us
-     - ``wakeup``, extracted; limit 5 us
+     - ``wakeup``, extracted; limit 5 us, 3 us aimed at
    * - Output error as ``ready`` rises after wake-up
      -
-     - 0.020
-     - 0.025
-     - 0.097
+     - 0.019
+     - 0.019
+     - 0.026
      - mV
      - ``wakeup``, extracted; limit 0.24 mV
    * - Active current, macro and sequencer
      - 16 MHz clock, channel connected
      -
-     - 208.1
-     - 267.5
+     - 211.3
+     - 272.2
      - uA
      - ``supply`` at tt and ff_hot, extracted, routed sequencer; limit 260 uA at tt, no limit at ff_hot
    * - Power-down current, macro and sequencer
      - larger of clock running and stopped
      -
-     - 0.120
-     - 0.192
+     - 0.127
+     - 0.195
      - uA
      - ``supply`` at tt and ff_hot, extracted, routed sequencer; limit 1 uA at ff_hot
    * - Buffer phase margin
      - follower, 2 pF
-     - 65.5
-     - 71.4
-     - 76.5
+     - 64.4
+     - 70.1
+     - 75.1
      - deg
      - ``stability``, extracted; limit 60 degrees
    * - Buffer unity-gain frequency
      - loop crossing, 2 pF
-     - 17.4
-     - 20.0
-     - 22.7
+     - 17.1
+     - 19.6
+     - 22.2
      - MHz
      - ``stability``, extracted
    * - Buffer open-loop gain
      -
-     - 85.7
+     - 85.6
      - 88.1
      - 89.7
      - dB
@@ -311,16 +378,16 @@ Every figure below comes from the ``.ci/run`` of 2026-12-25 (29 minutes, ``SIGNO
      - ``startup``, extracted; limit 1 uA min
    * - Channel switch on-resistance
      - largest over 0.25 to 0.80 V
-     - 228
-     - 299
-     - 855
+     - 421
+     - 553
+     - 1576
      - Ohm
      - ``switch``, schematic; limit 2000 Ohm
    * - Channel switch off current
      - 
      -
      -
-     - 0.00086
+     - 0.013
      - nA
      - ``switch`` at ff_hot, schematic; limit 0.1 nA
    * - Input capacitance at the pin
@@ -377,7 +444,7 @@ The curves are drawn by ``doc/plots/datasheet.py`` from the runs of ``make datas
 Channel model
 -------------
 
-``model/channel.va`` is a behavioural model of one channel for system simulation, compiled by OpenVAF (``make model`` writes ``build/channel.osdi`` for ngspice). It has three modules: ``channel_pad`` (the source resistance into the pin capacitance, the pad's series resistor and the switch-side capacitance), ``channel_switch`` (a conductance that follows a smooth function of its control voltage, with the channel charge taken from both sides as it closes) and ``channel_buffer`` (a follower with a slewing first stage, unity-gain frequency, a zero and two further poles, open-loop gain, offset, output resistance into 2 pF, input and gate capacitances, the input pair's common source with its own capacitance and the bias line's slow recovery, and a noise input). ``doc/design_notes.rst`` gives its equations in words and its parameters at the three corners.
+``model/channel.va`` is a behavioural model of one channel for system simulation, compiled by OpenVAF (``make model`` writes ``build/channel.osdi`` for ngspice). It has three modules: ``channel_pad`` (the source resistance into the pin capacitance, the pad's series resistor and the switch-side capacitance), ``channel_switch`` (a conductance that follows a smooth function of its control voltage, giving each side the charge measured as a switch closes) and ``channel_buffer`` (a follower with a slewing first stage, unity-gain frequency, a zero and two further poles, open-loop gain, offset, output resistance into 2 pF, input and gate capacitances, the input pair's common source with its own capacitance and the bias line's slow recovery, and a noise input). ``doc/design_notes.rst`` gives its equations in words and its parameters at the three corners.
 
 The ``model`` bench sets every parameter from block runs of the switch and the buffer at its corner (extracted buffer and bias, schematic pad and switch), then runs the model and the transistors through the same full-range change.
 
@@ -391,47 +458,47 @@ The ``model`` bench sets every parameter from block runs of the switch and the b
      - ff_hot
      - Source
    * - Model settling, worse way, ns
-     - 85.7
-     - 110.5
-     - 82.0
+     - 109.1
+     - 114.2
+     - 96.0
      - ``model``, limit 250 ns
    * - Model against transistors, settling error, %
-     - 5.5
-     - 5.8
-     - 9.2
+     - 7.0
+     - 6.7
+     - 2.9
      - ``model``, limit 10%
    * - First-stage unity-gain frequency (fitted), MHz
-     - 16.52
-     - 13.24
-     - 21.05
+     - 17.52
+     - 13.88
+     - 22.92
      - ``model``
    * - SINAD, 99.85 kHz, 1 MS/s, 10-bit, dB
-     - 59.02
-     - 59.91
-     - 58.19
+     - 58.97
+     - 59.99
+     - 58.25
      - ``fft``, stretch row 59 dB
    * - SFDR, dB
-     - 84.3
-     - 83.9
-     - 82.7
+     - 82.2
+     - 84.5
+     - 82.5
      - ``fft``
    * - ENOB, bits
-     - 9.51
-     - 9.66
-     - 9.37
+     - 9.50
+     - 9.67
+     - 9.38
      - ``fft``
    * - Changes whose three codes spread over 2 LSB or more, per change
-     - 4.05e-3
-     - 4.07e-4
-     - 1.56e-2
+     - 3.72e-3
+     - 3.65e-4
+     - 1.44e-2
      - ``noise`` (from .noise)
    * - Same, counted in 2,000 random changes of the model
-     - 9
+     - 8
      - 0
-     - 34
+     - 35
      - ``make model-pulse``
 
-The model's noise is an estimate: ngspice's devices make no noise in a transient run, so the model adds the ``noise`` bench's .noise figure at its corner as a seeded Gaussian level at the buffer's input. The transistor pulse bench is noiseless and keeps every change within 1 LSB. With the estimated noise, about 1 change in 250 at tt and 1 in 64 at ff_hot spreads its three codes over 2 LSB, because the noise (137 and 163 uV rms) is above the 100 uV row (open, see below).
+The model's noise is an estimate: ngspice's devices make no noise in a transient run, so the model adds the ``noise`` bench's .noise figure at its corner as a seeded Gaussian level at the buffer's input. The transistor pulse bench is noiseless and keeps every change within 1 LSB. With the estimated noise, about 1 change in 270 at tt and 1 in 69 at ff_hot spreads its three codes over 2 LSB, because the noise (135 and 161 uV rms) is above the 100 uV row (open, see below).
 
 Sequencer implementation
 ------------------------
@@ -492,8 +559,8 @@ The buffer and the bias cell are drawn by short Magic Tcl scripts in ``layout/``
      - Area
      - Drawn
    * - ``bruinputmux_buffer``
-     - 34704 um2
-     - input pair as a two-dimensional common centroid (ABBA over BAAB) with dummies in one n-well; folding sinks, cascodes and mirrors interdigitated with dummies; compensation capacitor as four unit MIM capacitors along the top edge
+     - 43343 um2
+     - input pair as a two-dimensional common centroid (ABBA over BAAB) with dummies in one n-well, the input clamp beside it in the same well; folding sinks, cascodes and mirrors interdigitated with dummies; the fast-start branches in a row of their own; compensation capacitor as four unit MIM capacitors along the top edge
    * - ``bruinputmux_bias``
      - 6674 um2
      - beta multiplier in rows, each mirror interdigitated with dummies at both ends
@@ -515,7 +582,8 @@ What was not simulated
 - No ESD strike, latch-up or supply-noise run. The pads' diodes and resistor are sized by hand (``doc/design_notes.rst``).
 - The pads, channel switches, precharge switch and top level are schematics with estimated wire loads, not extracted layouts. The routed sequencer is simulated without its wire parasitics.
 - Mismatch: 30 offset samples in CI at each corner; 100 offset samples at tt and ff_hot and 10 samples of the channel offset and of the pulse test at tt in ``make mismatch``, outside CI. No mismatch in the settling or noise runs.
-- The crossing corners (``make crossings``) were run for each block's shortest bench, outside CI, and not for the pulse test or the gate-level benches.
+- The crossing corners (``make crossings``) were run for each block's shortest bench, outside CI, before the buffer's clamps and fast start and the series channel switch, and not for the pulse test, the gate-level benches or the ``overload`` bench. ``make mismatch`` was also last run before them.
 - Noise in transient: ngspice's devices are silent in a transient run, so the pulse test is noiseless. The noise figures come from .noise, and their effect on the codes from the model's estimate above.
-- The output noise row (100 uV) is missed at every corner and stays open after three recorded attempts.
+- The output noise row (100 uV) is missed at every corner and stays open after three recorded attempts. The precharge error after an overload (10 mV) is missed at every corner and stays open after four.
+- A connected channel below 0.05 V, because ngspice stops once the pin diode passes 0.1 V of forward bias. The buffer alone was simulated recovering from a -0.3 V input (design notes).
 - The model was not run with mismatch or at the crossing corners.

@@ -80,6 +80,8 @@ Offset over 30 mismatch samples
 
    At the extreme corners (``signoff sim signoff/bruinputmux.toml offset --corner ss_cold,ff_hot --samples 30``, schematic) the mean is +0.287 mV with a sigma of 1.147 mV at ss_cold and -1.116 mV with a sigma of 1.094 mV at ff_hot, so \|mean\| + 3 sigma is 3.73 mV and 4.40 mV. The project's row ``offset_extremes`` holds these corners to the same 6 mV.
 
+   With the buffer extracted and its clamps and fast start, the ``.ci/run`` of 2026-12-25 on commit d55aa63 gives means of -0.664, 0.051 and -1.378 mV and sigmas of 1.399, 1.410 and 1.402 mV at tt, ss_cold and ff_hot, so \|mean\| + 3 sigma is 4.86, 4.28 and 5.58 mV. The sigma was 1.07 mV at tt in the run on commit 92703f5, before the clamps. Which device adds the spread was not isolated; the clamp devices are off at a 0.5 V input, so their leakage is the first suspect.
+
 Precharge and wake-up
 ---------------------
 
@@ -106,6 +108,53 @@ Bench sampler moved the codes out of range
 
 INL bench lost its saturation margins on the extracted buffer
    With the extracted buffer, ``inl`` stopped at every corner with "no such vector @m.xdut.xbuf.xminp...": the bench read ``vds`` and ``vdsat`` of the pair and tail devices by name, and the extracted netlist keeps the net names but numbers its devices. The bench now copies the terminal voltages of one pair finger on each side and of one tail finger, through voltage-controlled sources that draw nothing from the circuit, onto a lone kit device of the drawn finger's size, and reads that device. On the schematic at tt the copy of the pair gives the same ``vds`` and ``vdsat`` as the pair itself (0.4908 V and 0.0707 V at a 0.25 V input), and the tail's copy 0.130 V of ``vdsat`` against 0.124 V for the schematic's single 24-finger device; the copy has the size of one drawn finger, as the extracted netlist does, and the cause of the 6 mV difference was not split up by a run. ``signoff sim signoff/bruinputmux.toml inl --corner tt`` on the extracted buffer gives a pair margin of 424 mV at a 0.25 V input and a tail margin of 490 mV at 0.75 V.
+
+CI time
+~~~~~~~
+
+The ``.ci/run`` of 2026-12-25 on a clean clone of commit d55aa63 took 1827 s on the 8-core build machine, with an empty HOME. About 4 minutes went to the build and ``make test``, 23 minutes to the spec check of the main configuration, 5 minutes to its three planted faults, and a minute to the bias and buffer configurations. The table gives each bench's runs in the spec check, from the time its deck was written to the time of its last output in ``build/signoff/bruinputmux/spec``, with up to eight runs at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run, minutes
+     - All runs, minutes
+   * - ``gatewake``
+     - 9
+     - 11.0
+     - 86.8
+   * - ``supply``
+     - 2
+     - 12.7
+     - 25.0
+   * - ``overload``
+     - 3
+     - 6.1
+     - 17.2
+   * - ``model``
+     - 3
+     - 4.6
+     - 11.7
+   * - ``fft``
+     - 3
+     - 3.9
+     - 10.3
+   * - ``pulse``
+     - 3
+     - 1.4
+     - 4.3
+   * - ``settle``, ``inl``, ``offset`` (90 samples)
+     - 96
+     - 1.2
+     - 10.0
+   * - every other bench
+     - 19
+     - 1.4
+     - 5.3
+
+``gatewake`` ran 7.7 to 11.0 minutes a wake-up, 23 to 33 minutes for the three wake-ups of one corner, about as long as the single run of three wake-ups took before. Splitting the wake-ups shortens CI on many cores and not on few.
 
 Bias start-up and layout
 ------------------------
@@ -562,7 +611,7 @@ Noise
 
 ngspice's devices are silent in transient, so the model's noise is an estimate from .noise. Each bench that uses it runs the ``noise`` deck at its corner and takes ``noise_uv`` (output noise on the 2 pF sampling capacitor, all sources, to 1 GHz). The model adds it at the buffer's input as a seeded Gaussian level that changes every 250 ns (a PWL written by Python, seed ``SIGNOFF_SEED`` or 1), so each conversion 1 us apart sees an independent value and the output follows each level well before it is sampled.
 
-The ``noise`` bench also prints ``spread_probability``, the chance per change that three conversions spread over 2 LSB or more, for independent Gaussian noise of ``noise_uv`` on each conversion and a code phase uniform over one LSB (``analysis/noise.py``). From ``signoff sim signoff/bruinputmux.toml noise --corner tt,ss_cold,ff_hot --out build/noise`` (buffer and bias extracted):
+The ``noise`` bench also prints ``spread_probability``, the chance per change that three conversions spread over 2 LSB or more, for independent Gaussian noise of ``noise_uv`` on each conversion and a code phase uniform over one LSB (``analysis/noise.py``). From the ``.ci/run`` of 2026-12-25 on commit d55aa63 (buffer, with its clamps and fast start, and bias extracted):
 
 .. list-table::
    :header-rows: 1
@@ -572,24 +621,24 @@ The ``noise`` bench also prints ``spread_probability``, the chance per change th
      - ``spread_probability``
      - one change in
    * - tt
-     - 136.7
-     - 4.05e-3
-     - 247
+     - 135.3
+     - 3.72e-3
+     - 269
    * - ss_cold
-     - 109.6
-     - 4.07e-4
-     - 2459
+     - 108.6
+     - 3.65e-4
+     - 2739
    * - ff_hot
-     - 163.3
-     - 1.56e-2
-     - 64
+     - 161.4
+     - 1.44e-2
+     - 69
 
 The same computation gives 1.19e-4 at 100 uV. The design review's estimates at 165 and 137 uV (1 in 80 and 1 in 350) are 1.25 to 1.4 times lower than these. The computation is checked against a Monte Carlo count in ``tests/test_noise.py`` and against the model's pulse record below.
 
 Spectrum
 ~~~~~~~~
 
-The command bench ``fft`` sets the model's parameters by the same block runs and runs the model with a sine of 409 cycles in 4096 samples (99.85 kHz), 0.5 V with an amplitude of 0.25 V less 3 LSB, and its noise. ``out`` is sampled every 16 cycles of 16 MHz, as the ADC converts, from 2 us on, and ``analysis/fft.py`` quantises each sample to 10 bits (0.5/1024 V steps from 0.25 V, codes 0 to 1023) and takes an unwindowed FFT. It refuses a record that is not 4096 samples long, a cycle count that is not prime, and a record whose largest bin is not the named one. From ``signoff sim signoff/bruinputmux.toml fft --corner tt,ss_cold,ff_hot -j 2 --out build/fft`` (model, parameters from the extracted buffer):
+The command bench ``fft`` sets the model's parameters by the same block runs and runs the model with a sine of 409 cycles in 4096 samples (99.85 kHz), 0.5 V with an amplitude of 0.25 V less 3 LSB, and its noise. ``out`` is sampled every 16 cycles of 16 MHz, as the ADC converts, from 2 us on, and ``analysis/fft.py`` quantises each sample to 10 bits (0.5/1024 V steps from 0.25 V, codes 0 to 1023) and takes an unwindowed FFT. It refuses a record that is not 4096 samples long, a cycle count that is not prime, and a record whose largest bin is not the named one. From the ``.ci/run`` of 2026-12-25 on commit d55aa63 (model, parameters from the extracted buffer):
 
 .. list-table::
    :header-rows: 1
@@ -599,30 +648,30 @@ The command bench ``fft`` sets the model's parameters by the same block runs and
      - ss_cold
      - ff_hot
    * - ``sinad_db`` (stretch row ``model_sinad``, 59 dB min)
-     - 59.02
-     - 59.91
-     - 58.19
+     - 58.97
+     - 59.99
+     - 58.25
    * - ``sfdr_db``
-     - 84.3
-     - 83.9
-     - 82.7
+     - 82.2
+     - 84.5
+     - 82.5
    * - ``enob``
-     - 9.51
-     - 9.66
-     - 9.37
+     - 9.50
+     - 9.67
+     - 9.38
    * - sampled noise, uV rms
-     - 138.0
-     - 110.6
-     - 164.8
+     - 136.5
+     - 109.5
+     - 162.8
 
-The stretch row is missed at ff_hot. The estimated noise there (163 uV) is above the quantiser's own 141 uV, and the two together allow about 58.2 dB. The row gates nothing. Without noise the same record at tt gives 61.87 dB after the quantiser and 86.2 dB before it, where the largest spur is the second harmonic.
+The stretch row is missed at tt, by 0.03 dB, and at ff_hot. The estimated noise at ff_hot (161 uV) is above the quantiser's own 141 uV, and the two together allow about 58.3 dB. The row gates nothing. Without noise the same record at tt gives 61.87 dB after the quantiser and 86.2 dB before it, where the largest spur is the second harmonic.
 
 Records outside CI
 ~~~~~~~~~~~~~~~~~~
 
-``make model-linearity`` and ``make model-pulse`` take the parameters from ``build/model`` (``make model-params`` runs the command above). Both were run once after that run.
+``make model-linearity`` and ``make model-pulse`` take the parameters from ``build/model`` (``make model-params`` runs the command above). Both were run once on the parameters of the run above, with the model's tail and bias-line nodes.
 
-``make model-linearity`` sweeps channel 0 of the model in DC over the input range and reads the input level of each code transition of the ideal quantiser. The largest DNL and endpoint INL of the codes are 2.4e-6 and 2.7e-6 LSB at tt, 1.8e-6 and 2.2e-6 LSB at ss_cold and 3.1e-6 and 4.5e-6 LSB at ff_hot. The model's DC path is linear by construction (no leakage and no gain that depends on the level), so the sweep shows no more than that. The circuit's linearity is the ``inl`` bench's.
+``make model-linearity`` sweeps channel 0 of the model in DC over the input range and reads the input level of each code transition of the ideal quantiser. The largest DNL and endpoint INL of the codes are 2.4e-6 and 2.9e-6 LSB at tt, 1.8e-6 and 1.9e-6 LSB at ss_cold and 2.8e-6 and 4.9e-6 LSB at ff_hot, with the model's tail and bias-line nodes. The model's DC path is linear by construction (no leakage and no gain that depends on the level), so the sweep shows no more than that. The circuit's linearity is the ``inl`` bench's.
 
 ``make model-pulse`` runs 2,000 full-range changes of the model in random order over eight channels (seed 2027), 40 cycles apart, with its noise (seed 2027). Even channels sit 3 to 4 LSB above the bottom of the range and odd ones 3 to 4 LSB below the top, each at a new random point within a code whenever it connects. ``out`` is taken at 6, 22 and 38 cycles after each change, as the pulse bench converts, without the sampler's own charge sharing.
 
@@ -634,19 +683,19 @@ Records outside CI
      - ss_cold
      - ff_hot
    * - changes with codes spread over 2 LSB or more
-     - 9 (0.45%)
+     - 8 (0.40%)
      - 0
-     - 34 (1.70%)
+     - 35 (1.75%)
    * - ``spread_probability`` at the same noise
-     - 0.41%
+     - 0.37%
      - 0.04%
-     - 1.56%
+     - 1.44%
    * - largest spread, LSB
      - 2
      - 1
      - 2
 
-The counts agree with the probability within their statistics (about 8, 0.8 and 31 changes expected). With this noise the model spreads its codes over 2 LSB in about 1 change in 220 at tt and 1 in 60 at ff_hot, as finding 13 of the design review foresaw, while the noiseless transistor pulse bench keeps every change within 1 LSB.
+The counts agree with the probability within their statistics (about 7, 0.7 and 29 changes expected). With this noise the model spreads its codes over 2 LSB in about 1 change in 250 at tt and 1 in 57 at ff_hot, as finding 13 of the design review foresaw, while the noiseless transistor pulse bench keeps every change within 1 LSB.
 
 Planted compensation fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -683,7 +732,7 @@ Planted compensation fault
 
 ``model_settling_time`` fails at every corner (358 to 623 ns against 250 ns), through the fitted unity-gain frequency, which falls 3.9 times. The model still agrees with the transistors within 4.7% on the faulted buffer.
 
-Those figures predate the tail and bias-line nodes. With them, on the buffer with the slew boost (attempt 4 under "Precharge error after an overload", not kept), the model bench on a copy of the tree with the patch applied (``make netlists layout``, then ``signoff sim signoff/bruinputmux.toml model --corner tt``, faulted buffer extracted) gives a first-stage ``ugf`` of 4.33 MHz and model settling of 475.1 ns up and 469.2 ns down, so ``model_settling_time`` fails at tt. The transistors settle at 450.1 ns up but 266.4 ns down, where the boost drives the large capacitor on falling errors and the model's saturating first stage does not follow it, so ``model_settling`` (76.1%) fails as well.
+Those figures predate the tail and bias-line nodes. With them, on the buffer with the slew boost (attempt 4 under "Precharge error after an overload", not kept), the model bench on a copy of the tree with the patch applied (``make netlists layout``, then ``signoff sim signoff/bruinputmux.toml model --corner tt``, faulted buffer extracted) gives a first-stage ``ugf`` of 4.33 MHz and model settling of 475.1 ns up and 469.2 ns down, so ``model_settling_time`` fails at tt. The transistors settle at 450.1 ns up but 266.4 ns down, where the boost drives the large capacitor on falling errors and the model's saturating first stage does not follow it, so ``model_settling`` (76.1%) fails as well. In the ``.ci/run`` of 2026-12-25 on commit d55aa63, with this model and this buffer, ``model_settling_time`` reads 359 to 620 ns on the faulted buffer, so the fault is caught at every corner.
 
 Model failures met
 ~~~~~~~~~~~~~~~~~~
@@ -724,7 +773,7 @@ Follower fitted with its tail weighted (tried)
 ``muxo`` capacitance linear in voltage (tried)
    The mux capacitance falls with the level by 68, 88 and 61 fF/V (tt, ss_cold, ff_hot, the same block runs), and the model takes it constant at 0.5 V. With the slope added, the model deck alone gave 6.2, 9.4 and 3.2%: tt came closer and ss_cold went further, both within the follower's own error above, so the capacitance stays constant.
 
-Not run: the model with mismatch, the model at the crossing corners, the model's pulse record against a transistor pulse run with the sampler's charge sharing, the planted compensation fault with this model at ss_cold and ff_hot, and the ``fft``, ``make model-linearity`` and ``make model-pulse`` records with the tail and bias-line nodes (their figures above are from the model before them).
+Not run: the model with mismatch, the model at the crossing corners, the model's pulse record against a transistor pulse run with the sampler's charge sharing, and the table of the planted compensation fault above with this model.
 
 Sequencer flow
 --------------
@@ -769,7 +818,7 @@ Wake-up counter skipped on the kit's cells
    In the first gate-level wake-up run every wake-up failed, with ``en_buf`` 28 cycles after ``en_bias`` instead of 32. The counter went from 10 to 15 and from 2 to 7. The synthesised netlist has no clock tree, so ``dlclkp_1`` drives all 30 flops and its output rises in 0.65 ns. At ngspice's default ``reltol`` of 1e-3 the steps across that edge were about 0.3 ns, and the third counter bit took the new value of the first. At ``reltol=1e-4`` the same netlist counts correctly, so ``supply`` and ``gatewake`` set it and cap the step at 10 ns. The benches now simulate the routed netlist, with its clock tree and hold buffers. At the default ``reltol`` it failed all three wake-ups of ``gatewake`` at tt as well (``en_buf`` 18, 14 and 6 cycles after ``en_bias``, ``signoff sim signoff/bruinputmux.toml gatewake --corner tt``, 7.4 minutes), and at ``reltol=1e-4`` it passed all three (18.6 minutes), so the option stays.
 
 Gate-level benches are slow
-   Each microsecond of clocked logic costs about 40 s of ngspice time, because the 1,513 transistors of the kit's cells are evaluated about 4 times per step and every clock edge needs tens of steps. ``supply`` took 10.6 minutes at tt and ``gatewake`` 41.7 minutes at tt on the synthesised netlist. With the RTL in d_cosim, the 10 us of ``wakeup`` take 27 s. ``gatewake`` had seven wake-ups, with ``pd`` released from -200 to +200 ps of a clock edge. It now keeps the three nearest the edge, -10, 0 and +10 ps, and on the routed netlist ``supply`` took 9.5 minutes at ff_hot and ``gatewake`` 18.6 minutes at tt; the bench keeps ``minutes = 60``.
+   Each microsecond of clocked logic costs about 40 s of ngspice time, because the 1,513 transistors of the kit's cells are evaluated about 4 times per step and every clock edge needs tens of steps. ``supply`` took 10.6 minutes at tt and ``gatewake`` 41.7 minutes at tt on the synthesised netlist. With the RTL in d_cosim, the 10 us of ``wakeup`` take 27 s. ``gatewake`` had seven wake-ups, with ``pd`` released from -200 to +200 ps of a clock edge. It then kept the three nearest the edge, -10, 0 and +10 ps, and on the routed netlist ``supply`` took 9.5 minutes at ff_hot and ``gatewake`` 18.6 minutes at tt, 23 to 27 minutes a corner in CI beside the other benches. Each wake-up is now a run of its own (``at = {pd_offset_ps = [-10, 0, 10]}``), simulated only until a cycle after ``ready`` rises, when ``pd`` returns, and ``supply`` simulates each window for 16 cycles. A wake-up run took 8.2 minutes at tt with the three running at once, and ``supply`` 10.6 minutes at tt.
 
 Logic current in the supply figures
    ``supply`` gives the sequencer its own source. Its figures are below, first on the synthesised netlist (``signoff sim``, before the benches took the routed one) and then on the routed netlist from the ``.ci/run`` of 2026-12-25 on commit 92703f5 (buffer and bias extracted in both). ``active_ua`` counts the sequencer too, so it reads 267.5 uA at ff_hot, where no row applies. The routed netlist's clock tree and hold buffers add about 6 uA at 16 MHz. The kit's cell netlists give their transistors no junction areas, so the sequencer's junction leakage is not counted.

@@ -44,7 +44,7 @@ Findings
      - The 2 pF capacitor and the 10 kOhm source add 53 uV and 45 uV to the buffer's 120 uV at ff_hot, so about 1% of changes would spread three codes over 2 LSB.
      - serious
      - 100 uV rms for all sources together and 70 uV for the buffer, with about 2.5 pF of compensation.
-     - ``noise`` with the project's row ``noise`` (an estimate from .noise). The circuit still misses it (163.3 uV at ff_hot with the buffer and bias extracted), so the row stands on the pending list.
+     - ``noise`` with the project's row ``noise`` (an estimate from .noise). The circuit still misses it (161.4 uV at ff_hot with the buffer and bias extracted, in the ``.ci/run`` on commit d55aa63), so the row stands on the pending list.
    * - 7
      - The loop gain is taken around a DC point that can land in the beta multiplier's zero-current state.
      - minor
@@ -154,7 +154,7 @@ The first circuit was reviewed by reading its netlists and benches and by simula
 Review of the drawn core and of the amended plan
 ------------------------------------------------
 
-The drawn core was reviewed with the buffer and the bias cell extracted, by simulating cases that no bench ran, and the amendments for the buffer's rework were then read by a reviewer who had no part in them. Rows 25 to 27 concern a channel driven beyond a rail, rows 28 to 30 the wake-up timing.
+The drawn core was reviewed with the buffer and the bias cell extracted, by simulating cases that no bench ran, and the amendments for the buffer's rework were then read by a reviewer who had no part in them. Rows 25 to 27 concern a channel driven beyond a rail, rows 28 to 30 the wake-up timing, row 31 the time that CI takes and row 32 the channel model.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ The drawn core was reviewed with the buffer and the bias cell extracted, by simu
      - A channel at vdd + 0.3 V through 10 kOhm is connected for 5 us, then the sequencer changes to a channel at 0.25 V. ``muxo`` follows the pin above the supply, the pair is cut off and the output sits at the rail. When the pair turns back on, its tail falls about 0.9 V and kicks the filtered bias lines, which recover over about 0.4 us. Settling takes 180, 161 and 220 ns and the first conversion is 0.19 to 0.22 mV low (extracted buffer).
      - serious
      - ``MCLAMP`` beside the input device takes over from it above ``vclamp`` (1.00 to 1.26 V, a mirrored bias current in a poly resistor), so the loop stays linear, the output rests at 1.15 to 1.49 V and the tail, ``stage1`` and the bias lines stay near their operating points. ``MCLST`` keeps ``stage1`` within a threshold of the output for inputs below ground.
-     - ``overload`` at every corner under the project's rows ``overload_settling`` (250 ns) and ``overload_ready_error`` (0.24 mV): 86.0, 106.9 and 87.8 ns and 0.070, 0.138 and 0.037 mV at tt, ss_cold and ff_hot on the schematic. A channel below -0.1 V cannot be connected in ngspice, so the bottom change starts from 0.05 V (design notes).
+     - ``overload`` at every corner under the project's rows ``overload_settling`` (250 ns) and ``overload_ready_error`` (0.24 mV): 113.4, 113.7 and 104.2 ns and 0.105, 0.161 and 0.075 mV at tt, ss_cold and ff_hot, buffer and bias extracted, within 8% of an ordinary change's settling. A channel below -0.1 V cannot be connected in ngspice, so the bottom change starts from 0.05 V (design notes).
    * - 26
      - After an overloaded channel the output must come back 1.1 to 1.5 V while ``pre`` is high, at 6.4 to 19 V/us, which takes 60 to 170 ns against 62.5 ns of precharge. The pair then drags the floating ``muxo`` 22 to 115 mV from ``vpre`` before connect.
      - serious
@@ -179,7 +179,7 @@ The drawn core was reviewed with the buffer and the bias cell extracted, by simu
      - An off channel at -0.3 V through 10 kOhm moves the output of a channel converting 0.5 V by -10.3 mV at ff_hot, because the off nfet_01v8_lvt's source falls below its grounded gate.
      - serious
      - The channel switch is two transmission gates in series. While off, a follower holds their middle node a threshold below ``vdd``, so the muxo-side gate stays reverse biased with its pin 0.3 V beyond either rail, and a dummy on ``muxo`` takes back the charge of the muxo-side nfet as it opens.
-     - ``overload.shift_mv`` under the project's row ``overload_shift`` (0.24 mV, every corner): below 0.00002 mV at both rails and every corner on the schematic; ``switch`` rows for on-resistance (1576 Ohm at ss_cold), headroom (1.65) and off current (0.013 nA at ff_hot).
+     - ``overload.shift_mv`` under the project's row ``overload_shift`` (0.24 mV, every corner): at most 0.00039 mV (ff_hot, top rail) at both rails and every corner, buffer and bias extracted; ``switch`` rows for on-resistance (1576 Ohm at ss_cold), headroom (1.65) and off current (0.013 nA at ff_hot).
    * - 28
      - Wake-up took 4.37 to 4.42 us against 5 us, all of it fixed waits: 32 cycles for the bias, which starts in 0.42 us at worst, and 32 for the buffer's filtered bias lines. A clock 12% slow would take 4.9 us.
      - minor
@@ -195,7 +195,11 @@ The drawn core was reviewed with the buffer and the bias cell extracted, by simu
      - serious
      - The counter is sized from the longest wait, and a wait that does not fit it, or a fast window longer than the buffer wait, stops the elaboration.
      - ``logic_bench``: ``make sequencer-bench`` runs the self-checking bench with the shipped waits and again with a bias wait of 5, a buffer wait of 40 and a window of 33 cycles, and both runs count in ``sequencer.failures``. With the old counter the second run fails 91568 comparisons. ``tests/test_sequencer.py`` checks the refusal at elaboration.
-ROW31
+   * - 31
+     - CI spent 86% of its time in gate-level runs. In the clean-clone run (1755 s of wall time), ``gatewake`` took 23 to 27 minutes a corner, its three wake-ups in one run, and ``supply`` 12 to 13. On a 2-core machine the run would approach two hours once the macro is extracted.
+     - minor
+     - ``gatewake`` simulates each wake-up in a run of its own (``at = {pd_offset_ps = [-10, 0, 10]}``) and stops a cycle after ``ready`` rises, and ``supply`` simulates each window for 16 cycles. ``make pulse`` builds only what the pulse bench needs, without the sequencer's flow.
+     - The ``.ci/run`` of 2026-12-25 on commit d55aa63 took 1827 s. Its longest runs were ``supply`` at ff_hot (12.7 minutes) and a ``gatewake`` wake-up at ss_cold (11.0 minutes), so every run is within 15 minutes (design notes, "CI time"). Partly mended: ``gatewake``'s three runs at one corner still add up to 23 to 33 minutes of simulation, and its nine runs to 87, about as much as before, so the gain is in wall time on many cores, not on 2.
    * - 32
      - The channel model agreed with the transistors within 9.2% at ff_hot against the locked 10%. With the series channel switch and the clamped buffer it missed by 24.5% at ss_cold and 31.1% at ff_hot, settling early, because the switch gave each side 3 to 5 times the charge that the model took at connect and the model's pair had no lag of its common source and no recovery of its bias line.
      - serious

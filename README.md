@@ -1,7 +1,7 @@
 bruinputmux
 ===========
 
-bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on SKY130. Each input reaches a shared node (`muxo`) through an ESD pad with dual diodes, a 500 Ohm res_high_po series resistor and secondary clamps, and a channel switch whose signal path is a low-threshold nfet. A two-stage Miller op-amp, connected as a unity-gain follower, drives the ADC's 2 pF sampling capacitor: a pfet_01v8_lvt input pair folded into poly-resistor sinks and NMOS cascodes, then a common-source output stage. A beta-multiplier reference with a start-up circuit biases it. A SystemVerilog sequencer makes every channel change break-before-make and precharges `muxo` to 0.5 V for one clock cycle before the new switch closes, so each change starts from mid-range and nothing of the previous channel is left on `muxo`. It also sequences wake-up and power-down.
+bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on SKY130. Each input reaches a shared node (`muxo`) through an ESD pad with dual diodes, a 500 Ohm res_high_po series resistor and secondary clamps, and a channel switch of two transmission gates in series, low-threshold nfets with small pfets, whose middle node is held a threshold below `vdd` while the switch is off, so that a pin 0.3 V beyond either rail stays off `muxo`. A two-stage Miller op-amp, connected as a unity-gain follower, drives the ADC's 2 pF sampling capacitor: a pfet_01v8_lvt input pair folded into poly-resistor sinks and NMOS cascodes, then a common-source output stage. An input clamp beside the pair keeps the loop closed while a connected channel is above the range, and a fast start brings its filtered bias lines up at wake-up. A beta-multiplier reference with a start-up circuit biases it. A SystemVerilog sequencer makes every channel change break-before-make and precharges `muxo` to 0.5 V for one clock cycle before the new switch closes, so each change starts from mid-range and nothing of the previous channel is left on `muxo`. It also sequences wake-up and power-down.
 
 ```
  in[k] --- pad_esd ---+--- tgate[k] ---+                    +----------+
@@ -16,45 +16,49 @@ bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on
 Results
 -------
 
-Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of commit 92703f5 (`signoff run` on each configuration in `signoff/`, 1755 s). The buffer and the bias cell are simulated as extracted layouts (capacitance only) in every bench; the pads, channel switches and precharge switch are schematics. The sequencer is RTL in d_cosim, except in `supply` and `gatewake`, which simulate its routed netlist on the kit's standard-cell models. The model rows come from the Verilog-A channel model, whose parameters the `model` and `fft` benches set from block runs at each corner. `doc/datasheet.rst` gives the same figures as minimum, typical and maximum. Limits are the specification's, except the rows marked "project", which are the project's own.
+Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of commit d55aa63 (`signoff run` on each configuration in `signoff/`, 1827 s). The buffer and the bias cell are simulated as extracted layouts (capacitance only) in every bench; the pads, channel switches and precharge switch are schematics. The sequencer is RTL in d_cosim, except in `supply` and `gatewake`, which simulate its routed netlist on the kit's standard-cell models. The model rows come from the Verilog-A channel model, whose parameters the `model` and `fft` benches set from block runs at each corner. `doc/datasheet.rst` gives the same figures as minimum, typical and maximum. Limits are the specification's, except the rows marked "project", which are the project's own.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | pulse test, code spread after a full-range change | 1 LSB max | 0 | 0 | 0 | met |
-| held samples' analog spread within one change (project) | 0.25 LSB max | 0.076 | 0.122 | 0.053 | met |
-| settling to 0.24 mV from connect | 250 ns max | 90.7 | 104.4 | 84.8 | met |
-| output error as `ready` rises after a change (project) | 0.24 mV max | 0.038 | 0.054 | 0.035 | met |
-| `muxo - vpre` just before connect (project) | 10 mV max | 3.48 | 6.09 | 1.55 | met |
-| buffer offset, \|mean\| + 3 sigma, 30 samples | 6 mV max | 3.78 | | | met |
-| buffer offset at the extreme corners, 30 samples (project) | 6 mV max | | 3.38 | 4.49 | met |
-| channel-to-channel offset | 0.24 mV max | | | 0.019 | met |
-| endpoint INL | 0.49 mV max | 0.0117 | 0.0086 | 0.0208 | met |
-| wake-up to 0.24 mV | 5 us max | 4.38 | 4.42 | 4.37 | met |
-| output error as `ready` rises after wake-up (project) | 0.24 mV max | 0.025 | 0.097 | 0.020 | met |
-| active current, macro and sequencer | 260 uA max | 208.1 | | | met |
-| power-down current, macro and sequencer, larger of clock running and stopped | 1 uA max | | | 0.192 | met |
-| buffer phase margin with 2 pF (also in `signoff/buffer.toml`) | 60 deg min | 71.4 | 76.5 | 65.5 | met |
+| held samples' analog spread within one change (project) | 0.25 LSB max | 0.065 | 0.109 | 0.046 | met |
+| settling to 0.24 mV from connect | 250 ns max | 105.8 | 115.1 | 97.8 | met |
+| output error as `ready` rises after a change (project) | 0.24 mV max | 0.034 | 0.044 | 0.031 | met |
+| `muxo - vpre` just before connect (project) | 10 mV max | -1.70 | -3.48 | 0.80 | met |
+| settling after an overloaded channel (project) | 250 ns max | 113.4 | 113.7 | 104.2 | met |
+| output error as `ready` rises after an overloaded channel (project) | 0.24 mV max | 0.105 | 0.161 | 0.075 | met |
+| `muxo - vpre` before the connect that follows an overload (project) | 10 mV max | -27.6 | 40.9 | -18.3 | missed, pending |
+| shift of a converting channel, an off channel at vdd + 0.3 V or -0.3 V (project) | 0.24 mV max | 0.000012 | 0.000014 | -0.00039 | met |
+| buffer offset, \|mean\| + 3 sigma, 30 samples | 6 mV max | 4.86 | | | met |
+| buffer offset at the extreme corners, 30 samples (project) | 6 mV max | | 4.28 | 5.58 | met |
+| channel-to-channel offset | 0.24 mV max | | | 0.045 | met |
+| endpoint INL | 0.49 mV max | 0.0048 | 0.0082 | 0.0070 | met |
+| wake-up to 0.24 mV (3 us aimed at) | 5 us max | 2.835 | 2.843 | 2.824 | met, within the aim |
+| output error as `ready` rises after wake-up (project) | 0.24 mV max | 0.019 | 0.026 | 0.020 | met |
+| active current, macro and sequencer | 260 uA max | 211.3 | | | met |
+| power-down current, macro and sequencer, larger of clock running and stopped | 1 uA max | | | 0.195 | met |
+| buffer phase margin with 2 pF (also in `signoff/buffer.toml`) | 60 deg min | 70.1 | 75.1 | 64.4 | met |
 | bias start-up time, worst of enable, 100 us and 10 ms ramps and brown-out | 2 us max | 0.208 | 0.422 | 0.167 | met |
 | bias current after start-up (also in `signoff/bias.toml`) | 1 uA min | 10.55 | 8.72 | 12.66 | met |
-| channel switch on-resistance, largest over 0.25 to 0.80 V (project) | 2000 Ohm max | 299 | 855 | 228 | met |
+| channel switch on-resistance, largest over 0.25 to 0.80 V (project) | 2000 Ohm max | 553 | 1576 | 421 | met |
 | channel switch on-resistance, 0.80 V over 0.75 V (project) | 2 max | | 1.65 | | met |
-| channel switch off current (project) | 0.1 nA max | | | 0.00086 | met |
+| channel switch off current (project) | 0.1 nA max | | | 0.013 | met |
 | sequencer timing table, failed checks (project) | 0 | 0 | | | met |
 | sequencer self-checking bench, failed comparisons | 0 | 0 | | | met |
 | sequencer reset test, unknown outputs | 0 | 0 | | | met |
-| sequencer flow, setup slack (worse of the slow and fast Liberty corners) | 0 ns min | 16.43 | | | met |
-| sequencer flow, hold slack (worse of slow and fast) | 0 ns min | 0.208 | | | met |
+| sequencer flow, setup slack (worse of the slow and fast Liberty corners) | 0 ns min | 16.44 | | | met |
+| sequencer flow, hold slack (worse of slow and fast) | 0 ns min | 0.196 | | | met |
 | sequencer flow, detailed-route DRC errors and antenna violations | 0 | 0 | | | met |
 | routed sequencer on the kit's cells, failed wake-ups with `pd` at -10, 0, +10 ps of a clock edge (project) | 0 | 0 | 0 | 0 | met |
-| model against transistors, settling error | 10% max | 5.5 | 5.8 | 9.2 | met |
-| model settling time (project) | 250 ns max | 85.7 | 110.5 | 82.0 | met |
-| output noise on 2 pF (project, .noise estimate) | 100 uV max | 136.7 | 109.6 | 163.3 | missed, pending |
-| endpoint INL, stretch | 0.24 mV max | 0.0117 | 0.0086 | 0.0208 | met, gates nothing |
-| model SINAD, 99.85 kHz at 1 MS/s, 10 bits, with the estimated noise, stretch | 59 dB min | 59.02 | 59.91 | 58.19 | missed at ff_hot, gates nothing |
+| model against transistors, settling error | 10% max | 7.0 | 6.7 | 2.9 | met |
+| model settling time (project) | 250 ns max | 109.1 | 114.2 | 96.0 | met |
+| output noise on 2 pF (project, .noise estimate) | 100 uV max | 135.3 | 108.6 | 161.4 | missed, pending |
+| endpoint INL, stretch | 0.24 mV max | 0.0048 | 0.0082 | 0.0070 | met, gates nothing |
+| model SINAD, 99.85 kHz at 1 MS/s, 10 bits, with the estimated noise, stretch | 59 dB min | 58.97 | 59.99 | 58.25 | missed at tt and ff_hot, gates nothing |
 
-Corners: tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C with high passives; ff_hot is 1.98 V, 85 C with low passives. Figures left empty were not simulated at that corner, because the row is defined at fewer corners. `signoff/buffer.toml` and `signoff/bias.toml` end SIGNOFF PASS: DRC clean and LVS matched for both cells, and the planted fault `tests/faults/centroid.patch` (one finger of the input pair wired across the centroid) fails LVS of the buffer. The main configuration ends SIGNOFF OPEN, with only the noise row of `signoff/pending` open, and catches its three planted faults: `tests/faults/startup_gate.patch` by `startup_current` (0.0000067 uA at ss_cold), `tests/faults/precharge_overlap.patch` (`pre` and the new switch on in the same half cycle) by `logic_bench` (3399 failed comparisons) and `tests/faults/compensation.patch` (four times the compensation capacitor, in the schematic and the layout script) by `model_settling_time` (358 to 623 ns).
+Corners: tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C with high passives; ff_hot is 1.98 V, 85 C with low passives. Figures left empty were not simulated at that corner, because the row is defined at fewer corners. The overload rows take the worse of two changes: from a channel at vdd + 0.3 V, connected for 5 us, to one at 0.25 V, and from a channel at 0.05 V to one at 0.75 V with an off channel at -0.3 V (`overload` bench). `signoff/buffer.toml` and `signoff/bias.toml` end SIGNOFF PASS: DRC clean and LVS matched for both cells, and the planted fault `tests/faults/centroid.patch` (one finger of the input pair wired across the centroid) fails LVS of the buffer. The main configuration ends SIGNOFF OPEN, with the noise row and the precharge error after an overload open in `signoff/pending`, and catches its three planted faults: `tests/faults/startup_gate.patch` by `startup_current` (0.0000067 uA at ss_cold), `tests/faults/precharge_overlap.patch` (`pre` and the new switch on in the same half cycle) by `logic_bench` (4338 failed comparisons) and `tests/faults/compensation.patch` (four times the compensation capacitor, in the schematic and the layout script) by `model_settling_time` (359 to 620 ns).
 
-Other figures of the same run: buffer unity-gain frequency 20.0, 17.4 and 22.7 MHz and open-loop gain 88.1, 89.7 and 85.7 dB (tt, ss_cold, ff_hot); input pair 197 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; offset mean -0.56 mV and sigma 1.07 mV at tt over 30 samples; active current 267.5 uA at ff_hot (253.5 uA the macro, 14.0 uA the sequencer; no row at ff_hot); the sequencer's current in power-down 0.120 uA at tt and 0.185 uA at ff_hot with the clock running, which the clock gate's input draws; pin capacitance 0.56 to 0.65 pF; bias current as the supply passes 1.62 V 8.72 to 12.60 uA over the three corners and the ramp and brown-out cases. Model: first-stage unity-gain frequency fitted to 16.52, 13.24 and 21.05 MHz; SFDR 84.3, 83.9 and 82.7 dB and ENOB 9.51, 9.66 and 9.37; the `noise` bench's probability that three conversions spread over 2 LSB or more, 1 change in 247, 2459 and 64. Flow: setup slack 16.43 ns (slow) and 17.88 ns (fast), hold slack 0.682 and 0.208 ns, 71 s of wall time.
+Other figures of the same run: buffer unity-gain frequency 19.6, 17.1 and 22.2 MHz and open-loop gain 88.1, 89.7 and 85.6 dB (tt, ss_cold, ff_hot); input pair 197 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; offset mean -0.66 mV and sigma 1.40 mV at tt over 30 samples; settling after an overload 113.4, 99.9 and 104.2 ns from the top rail and 107.4, 113.7 and 94.9 ns from 0.05 V, with `muxo - vpre` of -27.6, -29.9 and -18.3 mV and of 8.1, 40.9 and 2.9 mV; active current 272.2 uA at ff_hot (260.5 uA the macro, 11.7 uA the sequencer; no row at ff_hot); the sequencer's current in power-down 0.123 uA at tt and 0.189 uA at ff_hot with the clock running, which the clock gate's input draws; pin capacitance 0.56 to 0.65 pF and `muxo` capacitance 0.42 to 0.43 pF; bias current as the supply passes 1.62 V 8.72 to 12.60 uA over the three corners and the ramp and brown-out cases. Model: first-stage unity-gain frequency fitted to 17.52, 13.88 and 22.92 MHz; SFDR 82.2, 84.5 and 82.5 dB and ENOB 9.50, 9.67 and 9.38; the `noise` bench's probability that three conversions spread over 2 LSB or more, 1 change in 269, 2739 and 69. Flow: setup slack 16.44 ns (slow) and 17.89 ns (fast), hold slack 0.652 and 0.196 ns, 79 s of wall time.
 
 Timing
 ------
@@ -105,7 +109,7 @@ The buffer and the bias cell are drawn by short Magic Tcl scripts in `layout/` (
 
 | Cell | Area | Drawn |
 |---|---|---|
-| `bruinputmux_buffer` | 34704 um2 | input pair as a two-dimensional common centroid (ABBA over BAAB) with dummies in one n-well; folding sinks, cascodes and mirrors interdigitated with dummies; compensation capacitor as four unit MIM capacitors along the top edge |
+| `bruinputmux_buffer` | 43343 um2 | input pair as a two-dimensional common centroid (ABBA over BAAB) with dummies in one n-well, the input clamp beside it in the same well; folding sinks, cascodes and mirrors interdigitated with dummies; the fast-start branches in a row of their own; compensation capacitor as four unit MIM capacitors along the top edge, the bias lines' MIM capacitors in a column at the right edge |
 | `bruinputmux_bias` | 6674 um2 | beta multiplier in rows, each mirror interdigitated with dummies at both ends |
 
 ![buffer layout](doc/plots/bruinputmux_buffer.png)
@@ -144,7 +148,7 @@ make test     # builds the same and runs the tests of the measurements and the s
 
 `make all` also compiles the channel model and runs the sequencer through the stock flow (about a minute).
 
-`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The run of 2026-12-25 on a clean clone of commit 92703f5 with an empty HOME took 1755 s (29 minutes) of wall time on the 8-core build machine, most of it the three gate-level `gatewake` runs (about 20 minutes each, in parallel). It ended SIGNOFF PASS on `signoff/bias.toml` and `signoff/buffer.toml` and SIGNOFF OPEN on `signoff/bruinputmux.toml`.
+`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The run of 2026-12-25 on a clean clone of commit d55aa63 with an empty HOME took 1827 s (30 minutes) of wall time on the 8-core build machine. The longest single runs were `supply` at ff_hot (12.7 minutes) and the gate-level wake-ups of `gatewake` (at most 11.0 minutes each, nine runs), and the spec check of the main configuration took 23 minutes. It ended SIGNOFF PASS on `signoff/bias.toml` and `signoff/buffer.toml` and SIGNOFF OPEN on `signoff/bruinputmux.toml`.
 
 Sweeps too long for CI are make targets, and their results, misses too, are in `doc/design_notes.rst`:
 
@@ -158,9 +162,9 @@ make sequencer-bench          # the sequencer's self-checking bench and reset te
 make datasheet SWEEP_JOBS=4   # the datasheet's runs into build/datasheet, and its curves and layout pictures
 ```
 
-The last crossing run, with the buffer and bias extracted, met every row at ss and ff at 1.62 V and 85 C, ss at -40 C with low passives, ff at 1.98 V and 85 C with high passives, and sf and fs at both temperature ends. Its first pass missed the phase margin at ss, -40 C, low passives (59.8 degrees), which a larger nulling resistor mended (64.0 degrees). The closest figures are the precharge error at ff, 1.98 V, 85 C, high passives (9.76 mV against 10 mV) and the switch's on-resistance ratio at fs, -40 C (1.75 against 2). Over 100 mismatch samples the offset is 4.14 mV at tt and 4.82 mV at ff_hot (\|mean\| + 3 sigma, 6 mV max); two of ten pulse-test samples at tt spread their codes by 1 LSB, on the limit. The tables are in `doc/design_notes.rst`.
+The last crossing run, with the buffer and bias extracted but before the buffer's clamps and fast start and the series channel switch, met every row at ss and ff at 1.62 V and 85 C, ss at -40 C with low passives, ff at 1.98 V and 85 C with high passives, and sf and fs at both temperature ends. Its first pass missed the phase margin at ss, -40 C, low passives (59.8 degrees), which a larger nulling resistor mended (64.0 degrees). The closest figures are the precharge error at ff, 1.98 V, 85 C, high passives (9.76 mV against 10 mV) and the switch's on-resistance ratio at fs, -40 C (1.75 against 2). Over 100 mismatch samples the offset is 4.14 mV at tt and 4.82 mV at ff_hot (\|mean\| + 3 sigma, 6 mV max); two of ten pulse-test samples at tt spread their codes by 1 LSB, on the limit. The tables are in `doc/design_notes.rst`.
 
 Open items
 ----------
 
-`signoff/pending` holds one item: the output noise row, the project's own, missed at every corner (136.7, 109.6 and 163.3 uV against 100 uV) after three recorded attempts (`doc/design_notes.rst`). With that noise the model spreads the three codes of about 1 change in 250 at tt and 1 in 64 at ff_hot over 2 LSB, while the noiseless transistor pulse test keeps every change within 1 LSB; the model's SINAD stretch row is missed at ff_hot for the same reason. The channel, pad and precharge cells and the macro's top level are not drawn yet, so they are simulated as schematics with estimated wire loads, and the routed sequencer is simulated without its wire parasitics. No ESD strike is simulated.
+`signoff/pending` holds two items, each missed after recorded attempts (`doc/design_notes.rst`). The output noise row, the project's own, is missed at every corner (135.3, 108.6 and 161.4 uV against 100 uV, three attempts). With that noise the model spreads the three codes of about 1 change in 270 at tt and 1 in 69 at ff_hot over 2 LSB, while the noiseless transistor pulse test keeps every change within 1 LSB; the model's SINAD stretch row is missed at tt and ff_hot for the same reason. The project's row on `muxo - vpre` before the connect that follows an overloaded channel is missed at every corner (-27.6, 40.9 and -18.3 mV against 10 mV, four attempts), because the output is still returning from the clamped level, or rising from a channel at 0.05 V, when `pre` falls. That change still settles within 114 ns and its first conversion is within 0.161 mV. The channel, pad and precharge cells and the macro's top level are not drawn yet, so they are simulated as schematics with estimated wire loads, and the routed sequencer is simulated without its wire parasitics. A channel connected below 0.05 V is not simulated, because ngspice stops once the pin diode passes 0.1 V of forward bias. No ESD strike is simulated.
