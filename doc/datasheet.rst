@@ -195,7 +195,7 @@ The change that follows an overload settles within 8% of an ordinary change (105
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the ``.ci/run`` of 2026-12-25 on a clean clone of commit d55aa63 (30 minutes, ``SIGNOFF OPEN`` with the noise row and the precharge error after an overload open), unless its source names another run. "Extracted" means the buffer and the bias cell as extracted layouts (capacitance only) with the pads, channel switches and precharge switch as schematics, since those three cells are not drawn yet. "Schematic" means every cell as a schematic. The sequencer is the RTL in ngspice's d_cosim, except in the ``supply`` and ``gatewake`` benches, which simulate the routed netlist on the kit's standard-cell models. Corners: tt is 1.8 V, 27 C, typical models and passives; ss_cold is 1.62 V, -40 C, slow models, high passives; ff_hot is 1.98 V, 85 C, fast models, low passives. Min and max are over the corners at which the row is simulated, and a blank means that no run gives the figure.
+Every figure below comes from the ``.ci/run`` of 2026-12-25 on a clean clone of commit c148733 (25 minutes, ``SIGNOFF OPEN`` with the noise row and the precharge error after an overload open), unless its source names another run. "Extracted" means the buffer and the bias cell as extracted layouts (capacitance only) with the pads, channel switches and precharge switch as schematics, since those three cells are not drawn yet. "Schematic" means every cell as a schematic. The sequencer is the RTL in ngspice's d_cosim, except in the ``supply`` and ``gatewake`` benches, which simulate the routed netlist on the kit's standard-cell models. Corners: tt is 1.8 V, 27 C, typical models and passives; ss_cold is 1.62 V, -40 C, slow models, high passives; ff_hot is 1.98 V, 85 C, fast models, low passives. Min and max are over the corners at which the row is simulated, and a blank means that no run gives the figure.
 
 .. list-table::
    :header-rows: 1
@@ -419,15 +419,15 @@ The curves are drawn by ``doc/plots/datasheet.py`` from the runs of ``make datas
 
 .. figure:: plots/settling.png
 
-   Settling after connect, both ways, at the three corners: distance of ``out`` from its value 2 us later. The dashed line is 0.24 mV and the dotted line 250 ns. Settling times 90.7 and 72.5 ns at tt, 92.2 and 104.4 ns at ss_cold, 80.6 and 84.8 ns at ff_hot (up and down).
+   Settling after connect, both ways, at the three corners: distance of ``out`` from its value 2 us later. The dashed line is 0.24 mV and the dotted line 250 ns. Settling times 105.8 and 83.1 ns at tt, 115.1 and 107.2 ns at ss_cold, 93.8 and 97.8 ns at ff_hot (up and down).
 
 .. figure:: plots/settling_source.png
 
-   Settling from 0.25 to 0.75 V at tt against the source resistance of the input: 98.4 ns from 1 Ohm (drawn as 0 kOhm), 90.7 ns from 10 kOhm and 142.8 ns from 20 kOhm. From 1 Ohm the output approaches its final value from one side; from 10 kOhm its error crosses zero near 40 ns and its tail lies inside the band sooner. From 20 kOhm the error swings to 4 mV near 60 ns and the tail leaves the band later. The limit of 250 ns holds at all three.
+   Settling at tt against the source resistance of the input, up (0.25 to 0.75 V) and down: 98.1 ns from 1 Ohm (drawn as 0 kOhm), 105.8 ns from 10 kOhm and 151.1 ns from 20 kOhm, the worse way each. From 1 Ohm the output approaches its final value from one side. From 10 kOhm its error crosses zero near 52 ns on the way up and then stays within about 1 mV, and from 20 kOhm the error crosses zero near 80 ns and its tail leaves the band near 150 ns. The limit of 250 ns holds at all three.
 
 .. figure:: plots/inl.png
 
-   INL of ``out`` against the input over 0.25 to 0.75 V, after an endpoint fit, with the seven other inputs at 0.25 V (solid) and at 0.75 V (dashed). The limit is 0.49 mV, 1 LSB; the largest figure is 0.021 mV at ff_hot.
+   INL of ``out`` against the input over 0.25 to 0.75 V, after an endpoint fit, with the seven other inputs at 0.25 V (solid) and at 0.75 V (dashed). The limit is 0.49 mV, 1 LSB; the largest figure is 0.0082 mV at ss_cold.
 
 .. figure:: plots/pulse.png
 
@@ -435,11 +435,11 @@ The curves are drawn by ``doc/plots/datasheet.py`` from the runs of ``make datas
 
 .. figure:: plots/wakeup.png
 
-   Wake-up from power-down at the three corners: ``out`` and ``ready`` against the time from ``pd`` falling. ``en_buf`` rises about 2.2 us after ``pd`` falls. Until the buffer's filtered bias lines have settled its output swings towards the supply (to 1.56 V at ss_cold) while ``pre`` holds ``muxo`` at ``vpre``, then it follows 0.5 V. The requested channel connects near 4.3 us, ``out`` is within 0.24 mV of its final value by 4.37 to 4.42 us and ``ready`` rises about 4.55 us after ``pd`` falls. The dotted line is the 5 us limit, and ``ready`` is low throughout the swing.
+   Wake-up from power-down at the three corners: ``out`` and ``ready`` against the time from ``pd`` falling. ``en_buf`` and ``fast`` rise about 1.05 us after ``pd`` falls. While the buffer's filtered bias lines start, its output swings towards the supply (to about 1.54 V at ss_cold) while ``pre`` holds ``muxo`` at ``vpre``, then it follows 0.5 V. The requested channel connects near 2.73 us, ``out`` is within 0.24 mV of its final value by 2.82 to 2.84 us and ``ready`` rises about 2.98 us after ``pd`` falls. The dotted line is the 5 us limit, and ``ready`` is low throughout the swing.
 
 .. figure:: plots/spectrum.png
 
-   Spectrum of the model's output sampled at 1 MS/s and quantised to 10 bits, a 99.85 kHz sine of 0.25 V less 3 LSB about 0.5 V, with the buffer's estimated noise, 4096 points, no window. SINAD 59.02, 59.91 and 58.19 dB at tt, ss_cold and ff_hot.
+   Spectrum of the model's output sampled at 1 MS/s and quantised to 10 bits, a 99.85 kHz sine of 0.25 V less 3 LSB about 0.5 V, with the buffer's estimated noise, 4096 points, no window. SINAD 58.97, 59.99 and 58.25 dB at tt, ss_cold and ff_hot.
 
 Channel model
 -------------

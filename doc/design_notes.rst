@@ -80,7 +80,7 @@ Offset over 30 mismatch samples
 
    At the extreme corners (``signoff sim signoff/bruinputmux.toml offset --corner ss_cold,ff_hot --samples 30``, schematic) the mean is +0.287 mV with a sigma of 1.147 mV at ss_cold and -1.116 mV with a sigma of 1.094 mV at ff_hot, so \|mean\| + 3 sigma is 3.73 mV and 4.40 mV. The project's row ``offset_extremes`` holds these corners to the same 6 mV.
 
-   With the buffer extracted and its clamps and fast start, the ``.ci/run`` of 2026-12-25 on commit d55aa63 gives means of -0.664, 0.051 and -1.378 mV and sigmas of 1.399, 1.410 and 1.402 mV at tt, ss_cold and ff_hot, so \|mean\| + 3 sigma is 4.86, 4.28 and 5.58 mV. The sigma was 1.07 mV at tt in the run on commit 92703f5, before the clamps. Which device adds the spread was not isolated; the clamp devices are off at a 0.5 V input, so their leakage is the first suspect.
+   With the buffer extracted and its clamps and fast start, the ``.ci/run`` of 2026-12-25 on commit c148733 gives means of -0.664, 0.051 and -1.378 mV and sigmas of 1.399, 1.410 and 1.402 mV at tt, ss_cold and ff_hot, so \|mean\| + 3 sigma is 4.86, 4.28 and 5.58 mV. The sigma was 1.07 mV at tt in the run on commit 92703f5, before the clamps. Which device adds the spread was not isolated; the clamp devices are off at a 0.5 V input, so their leakage is the first suspect.
 
 Precharge and wake-up
 ---------------------
@@ -112,7 +112,7 @@ INL bench lost its saturation margins on the extracted buffer
 CI time
 ~~~~~~~
 
-The ``.ci/run`` of 2026-12-25 on a clean clone of commit d55aa63 took 1827 s on the 8-core build machine, with an empty HOME. About 4 minutes went to the build and ``make test``, 23 minutes to the spec check of the main configuration, 5 minutes to its three planted faults, and a minute to the bias and buffer configurations. The table gives each bench's runs in the spec check, from the time its deck was written to the time of its last output in ``build/signoff/bruinputmux/spec``, with up to eight runs at once.
+The ``.ci/run`` of 2026-12-25 on a clean clone of commit c148733 took 1505 s on the 8-core build machine, with an empty HOME. The spec check of the main configuration took 1078 s and its three planted faults 310 s, and the build, ``make test`` and the other checks and configurations the remaining 2 minutes. The table gives each bench's runs in the spec check, from the time its deck was written to the time of its last output in ``build/signoff/bruinputmux/spec``, with up to eight runs at once.
 
 .. list-table::
    :header-rows: 1
@@ -123,38 +123,38 @@ The ``.ci/run`` of 2026-12-25 on a clean clone of commit d55aa63 took 1827 s on 
      - All runs, minutes
    * - ``gatewake``
      - 9
-     - 11.0
-     - 86.8
+     - 7.2
+     - 59.6
    * - ``supply``
      - 2
-     - 12.7
-     - 25.0
+     - 10.1
+     - 19.7
    * - ``overload``
      - 3
-     - 6.1
-     - 17.2
+     - 4.9
+     - 14.0
    * - ``model``
      - 3
      - 4.6
-     - 11.7
+     - 12.5
    * - ``fft``
      - 3
-     - 3.9
-     - 10.3
+     - 3.8
+     - 9.6
    * - ``pulse``
      - 3
      - 1.4
-     - 4.3
+     - 4.1
    * - ``settle``, ``inl``, ``offset`` (90 samples)
      - 96
      - 1.2
-     - 10.0
+     - 9.5
    * - every other bench
      - 19
-     - 1.4
-     - 5.3
+     - 1.5
+     - 5.1
 
-``gatewake`` ran 7.7 to 11.0 minutes a wake-up, 23 to 33 minutes for the three wake-ups of one corner, about as long as the single run of three wake-ups took before. Splitting the wake-ups shortens CI on many cores and not on few.
+``gatewake`` ran 6.0 to 7.2 minutes a wake-up, 19 to 21 minutes for the three wake-ups of one corner, against 23 to 27 minutes for the single run of three wake-ups before. Most of the gain is in wall time on many cores: on 2 cores the nine runs still take about 30 minutes. In the run on commit d55aa63, with the same circuits and benches, the same runs took 7.7 to 11.0 minutes a wake-up and 12.7 minutes for ``supply`` at ff_hot, and the whole run 1827 s. The cause of the difference was not looked into.
 
 Bias start-up and layout
 ------------------------
@@ -611,7 +611,7 @@ Noise
 
 ngspice's devices are silent in transient, so the model's noise is an estimate from .noise. Each bench that uses it runs the ``noise`` deck at its corner and takes ``noise_uv`` (output noise on the 2 pF sampling capacitor, all sources, to 1 GHz). The model adds it at the buffer's input as a seeded Gaussian level that changes every 250 ns (a PWL written by Python, seed ``SIGNOFF_SEED`` or 1), so each conversion 1 us apart sees an independent value and the output follows each level well before it is sampled.
 
-The ``noise`` bench also prints ``spread_probability``, the chance per change that three conversions spread over 2 LSB or more, for independent Gaussian noise of ``noise_uv`` on each conversion and a code phase uniform over one LSB (``analysis/noise.py``). From the ``.ci/run`` of 2026-12-25 on commit d55aa63 (buffer, with its clamps and fast start, and bias extracted):
+The ``noise`` bench also prints ``spread_probability``, the chance per change that three conversions spread over 2 LSB or more, for independent Gaussian noise of ``noise_uv`` on each conversion and a code phase uniform over one LSB (``analysis/noise.py``). From the ``.ci/run`` of 2026-12-25 on commit c148733 (buffer, with its clamps and fast start, and bias extracted):
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +638,7 @@ The same computation gives 1.19e-4 at 100 uV. The design review's estimates at 1
 Spectrum
 ~~~~~~~~
 
-The command bench ``fft`` sets the model's parameters by the same block runs and runs the model with a sine of 409 cycles in 4096 samples (99.85 kHz), 0.5 V with an amplitude of 0.25 V less 3 LSB, and its noise. ``out`` is sampled every 16 cycles of 16 MHz, as the ADC converts, from 2 us on, and ``analysis/fft.py`` quantises each sample to 10 bits (0.5/1024 V steps from 0.25 V, codes 0 to 1023) and takes an unwindowed FFT. It refuses a record that is not 4096 samples long, a cycle count that is not prime, and a record whose largest bin is not the named one. From the ``.ci/run`` of 2026-12-25 on commit d55aa63 (model, parameters from the extracted buffer):
+The command bench ``fft`` sets the model's parameters by the same block runs and runs the model with a sine of 409 cycles in 4096 samples (99.85 kHz), 0.5 V with an amplitude of 0.25 V less 3 LSB, and its noise. ``out`` is sampled every 16 cycles of 16 MHz, as the ADC converts, from 2 us on, and ``analysis/fft.py`` quantises each sample to 10 bits (0.5/1024 V steps from 0.25 V, codes 0 to 1023) and takes an unwindowed FFT. It refuses a record that is not 4096 samples long, a cycle count that is not prime, and a record whose largest bin is not the named one. From the ``.ci/run`` of 2026-12-25 on commit c148733 (model, parameters from the extracted buffer):
 
 .. list-table::
    :header-rows: 1
@@ -732,7 +732,7 @@ Planted compensation fault
 
 ``model_settling_time`` fails at every corner (358 to 623 ns against 250 ns), through the fitted unity-gain frequency, which falls 3.9 times. The model still agrees with the transistors within 4.7% on the faulted buffer.
 
-Those figures predate the tail and bias-line nodes. With them, on the buffer with the slew boost (attempt 4 under "Precharge error after an overload", not kept), the model bench on a copy of the tree with the patch applied (``make netlists layout``, then ``signoff sim signoff/bruinputmux.toml model --corner tt``, faulted buffer extracted) gives a first-stage ``ugf`` of 4.33 MHz and model settling of 475.1 ns up and 469.2 ns down, so ``model_settling_time`` fails at tt. The transistors settle at 450.1 ns up but 266.4 ns down, where the boost drives the large capacitor on falling errors and the model's saturating first stage does not follow it, so ``model_settling`` (76.1%) fails as well. In the ``.ci/run`` of 2026-12-25 on commit d55aa63, with this model and this buffer, ``model_settling_time`` reads 359 to 620 ns on the faulted buffer, so the fault is caught at every corner.
+Those figures predate the tail and bias-line nodes. With them, on the buffer with the slew boost (attempt 4 under "Precharge error after an overload", not kept), the model bench on a copy of the tree with the patch applied (``make netlists layout``, then ``signoff sim signoff/bruinputmux.toml model --corner tt``, faulted buffer extracted) gives a first-stage ``ugf`` of 4.33 MHz and model settling of 475.1 ns up and 469.2 ns down, so ``model_settling_time`` fails at tt. The transistors settle at 450.1 ns up but 266.4 ns down, where the boost drives the large capacitor on falling errors and the model's saturating first stage does not follow it, so ``model_settling`` (76.1%) fails as well. In the ``.ci/run`` of 2026-12-25 on commit c148733, with this model and this buffer, ``model_settling_time`` reads 359 to 620 ns on the faulted buffer, so the fault is caught at every corner.
 
 Model failures met
 ~~~~~~~~~~~~~~~~~~
@@ -888,7 +888,7 @@ The channel switch is two transmission gates in series. While it is off, a follo
      - 2/0.15, 1/0.15
      - inverter for the pfets and the dummy
 
-In the buffer, ``MCLAMP`` (pfet_01v8_lvt, 25/0.8 in two fingers of the pair's size, in the pair's well) sits beside ``MINP`` from ``tail`` to ``foldp`` with its gate at ``vclamp``. Above ``vclamp`` it carries the current that ``MINP`` gives up, so the loop stays linear, ``out`` rests 0.15 to 0.23 V above ``vclamp`` (1.33, 1.15 and 1.49 V at tt, ss_cold and ff_hot), and ``stage1``, the folds and the bias lines stay near their operating points. ``vclamp`` is the current of ``MCLREF`` (pfet_01v8 10/1, a mirror of ``vbp`` twice ``MSRCC``) in ``RCL`` (res_high_po 0.35 by 220 um): 1.00, 1.14 and 1.26 V at ss_cold, tt and ff_hot, with 4.3, 5.2 and 6.3 uA. ``MCLREF`` is off with ``vbp`` in power-down (2 fA at ff_hot). ``MCLST`` (nfet_01v8 1/1, from ``stage1`` to ``out``, diode-connected) keeps ``stage1`` within a threshold of ``out`` when the input is below ground. The three parts add 5.2 uA at tt, so the macro and sequencer should draw about 213 uA there (an estimate from the buffer's operating point; ``supply`` was not run).
+In the buffer, ``MCLAMP`` (pfet_01v8_lvt, 25/0.8 in two fingers of the pair's size, in the pair's well) sits beside ``MINP`` from ``tail`` to ``foldp`` with its gate at ``vclamp``. Above ``vclamp`` it carries the current that ``MINP`` gives up, so the loop stays linear, ``out`` rests 0.15 to 0.23 V above ``vclamp`` (1.33, 1.15 and 1.49 V at tt, ss_cold and ff_hot), and ``stage1``, the folds and the bias lines stay near their operating points. ``vclamp`` is the current of ``MCLREF`` (pfet_01v8 10/1, a mirror of ``vbp`` twice ``MSRCC``) in ``RCL`` (res_high_po 0.35 by 220 um): 1.00, 1.14 and 1.26 V at ss_cold, tt and ff_hot, with 4.3, 5.2 and 6.3 uA. ``MCLREF`` is off with ``vbp`` in power-down (2 fA at ff_hot). ``MCLST`` (nfet_01v8 1/1, from ``stage1`` to ``out``, diode-connected) keeps ``stage1`` within a threshold of ``out`` when the input is below ground. The three parts add 5.2 uA at tt, and the macro and sequencer draw 211.3 uA there (``supply`` in the ``.ci/run`` of 2026-12-25 on commit c148733, buffer extracted).
 
 The ``overload`` bench runs two macros on the same sequencer. In ``xdut``, channel 0 converts 0.5 V while channel 1 steps from 0.25 V to vdd + 0.3 V, which gives the shift at the top rail. ``xlow`` is the same except for channel 3, which sits at -0.3 V from the operating point on and is never connected, so its output against ``xdut``'s before the step is the shift at the bottom rail. Channel 1 is then connected for 5 us, at vdd + 0.3 V in ``xdut`` and at 0.05 V in ``xlow``, and both change to channel 2 (0.25 V in ``xdut``, 0.75 V in ``xlow``). Settling, the error as ``ready`` rises and ``muxo - vpre`` are measured as in ``settle``, and the worse of the two changes is printed.
 

@@ -44,7 +44,7 @@ Findings
      - The 2 pF capacitor and the 10 kOhm source add 53 uV and 45 uV to the buffer's 120 uV at ff_hot, so about 1% of changes would spread three codes over 2 LSB.
      - serious
      - 100 uV rms for all sources together and 70 uV for the buffer, with about 2.5 pF of compensation.
-     - ``noise`` with the project's row ``noise`` (an estimate from .noise). The circuit still misses it (161.4 uV at ff_hot with the buffer and bias extracted, in the ``.ci/run`` on commit d55aa63), so the row stands on the pending list.
+     - ``noise`` with the project's row ``noise`` (an estimate from .noise). The circuit still misses it (161.4 uV at ff_hot with the buffer and bias extracted, in the ``.ci/run`` on commit c148733), so the row stands on the pending list.
    * - 7
      - The loop gain is taken around a DC point that can land in the beta multiplier's zero-current state.
      - minor
@@ -199,7 +199,7 @@ The drawn core was reviewed with the buffer and the bias cell extracted, by simu
      - CI spent 86% of its time in gate-level runs. In the clean-clone run (1755 s of wall time), ``gatewake`` took 23 to 27 minutes a corner, its three wake-ups in one run, and ``supply`` 12 to 13. On a 2-core machine the run would approach two hours once the macro is extracted.
      - minor
      - ``gatewake`` simulates each wake-up in a run of its own (``at = {pd_offset_ps = [-10, 0, 10]}``) and stops a cycle after ``ready`` rises, and ``supply`` simulates each window for 16 cycles. ``make pulse`` builds only what the pulse bench needs, without the sequencer's flow.
-     - The ``.ci/run`` of 2026-12-25 on commit d55aa63 took 1827 s. Its longest runs were ``supply`` at ff_hot (12.7 minutes) and a ``gatewake`` wake-up at ss_cold (11.0 minutes), so every run is within 15 minutes (design notes, "CI time"). Partly mended: ``gatewake``'s three runs at one corner still add up to 23 to 33 minutes of simulation, and its nine runs to 87, about as much as before, so the gain is in wall time on many cores, not on 2.
+     - The ``.ci/run`` of 2026-12-25 on commit c148733 took 1505 s. Its longest runs were ``supply`` at ff_hot (10.1 minutes) and a ``gatewake`` wake-up at ss_cold (7.2 minutes), so every run is within 15 minutes (design notes, "CI time"). Partly mended: ``gatewake``'s three runs at one corner still add up to 19 to 21 minutes of simulation, against 23 to 27 before, so the gain is mostly in wall time on many cores.
    * - 32
      - The channel model agreed with the transistors within 9.2% at ff_hot against the locked 10%. With the series channel switch and the clamped buffer it missed by 24.5% at ss_cold and 31.1% at ff_hot, settling early, because the switch gave each side 3 to 5 times the charge that the model took at connect and the model's pair had no lag of its common source and no recovery of its bias line.
      - serious

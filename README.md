@@ -16,7 +16,7 @@ bruinputmux is an eight-channel analog input multiplexer for a 10-bit SAR ADC on
 Results
 -------
 
-Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of commit d55aa63 (`signoff run` on each configuration in `signoff/`, 1827 s). The buffer and the bias cell are simulated as extracted layouts (capacitance only) in every bench; the pads, channel switches and precharge switch are schematics. The sequencer is RTL in d_cosim, except in `supply` and `gatewake`, which simulate its routed netlist on the kit's standard-cell models. The model rows come from the Verilog-A channel model, whose parameters the `model` and `fft` benches set from block runs at each corner. `doc/datasheet.rst` gives the same figures as minimum, typical and maximum. Limits are the specification's, except the rows marked "project", which are the project's own.
+Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of commit c148733 (`signoff run` on each configuration in `signoff/`, 1505 s). The buffer and the bias cell are simulated as extracted layouts (capacitance only) in every bench; the pads, channel switches and precharge switch are schematics. The sequencer is RTL in d_cosim, except in `supply` and `gatewake`, which simulate its routed netlist on the kit's standard-cell models. The model rows come from the Verilog-A channel model, whose parameters the `model` and `fft` benches set from block runs at each corner. `doc/datasheet.rst` gives the same figures as minimum, typical and maximum. Limits are the specification's, except the rows marked "project", which are the project's own.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -148,7 +148,7 @@ make test     # builds the same and runs the tests of the measurements and the s
 
 `make all` also compiles the channel model and runs the sequencer through the stock flow (about a minute).
 
-`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The run of 2026-12-25 on a clean clone of commit d55aa63 with an empty HOME took 1827 s (30 minutes) of wall time on the 8-core build machine. The longest single runs were `supply` at ff_hot (12.7 minutes) and the gate-level wake-ups of `gatewake` (at most 11.0 minutes each, nine runs), and the spec check of the main configuration took 23 minutes. It ended SIGNOFF PASS on `signoff/bias.toml` and `signoff/buffer.toml` and SIGNOFF OPEN on `signoff/bruinputmux.toml`.
+`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The run of 2026-12-25 on a clean clone of commit c148733 with an empty HOME took 1505 s (25 minutes) of wall time on the 8-core build machine. The longest single runs were `supply` at ff_hot (10.1 minutes) and the gate-level wake-ups of `gatewake` (at most 7.2 minutes each, nine runs), and the spec check of the main configuration took 18 minutes. It ended SIGNOFF PASS on `signoff/bias.toml` and `signoff/buffer.toml` and SIGNOFF OPEN on `signoff/bruinputmux.toml`.
 
 Sweeps too long for CI are make targets, and their results, misses too, are in `doc/design_notes.rst`:
 
