@@ -131,6 +131,24 @@ def fit_charge(levels, charges, vdd):
     return {"c": float(c), "v": float(vdd - intercept / c)}
 
 
+def grid_minimum(cost, grid, name, unit):
+    """Minimum of cost over a logarithmic grid, refined by golden section between the best point's neighbours.
+
+    A minimum at the grid's edge is refused.
+    """
+    index = int(np.argmin([cost(value) for value in grid]))
+    if index in (0, len(grid) - 1):
+        raise MeasureError(f"{name} fits only at the edge of the search, {grid[index]:.3g} {unit}")
+    low, high = math.log(grid[index - 1]), math.log(grid[index + 1])
+    for _ in range(60):
+        first, second = low + 0.382 * (high - low), low + 0.618 * (high - low)
+        if cost(math.exp(first)) < cost(math.exp(second)):
+            high = second
+        else:
+            low = first
+    return math.exp(0.5 * (low + high))
+
+
 def pair_overdrive(errors, v_ov):
     """Overdrive of the half on the held input of a square-law pair, in units of v_ov, as the other moves.
 
@@ -159,18 +177,7 @@ def fit_overdrive(errors, sources):
         shape = v_ov * (pair_overdrive(errors, v_ov) - 1)
         return float(np.sqrt(np.mean((shape + np.mean(sources - shape) - sources) ** 2)))
 
-    grid = np.geomspace(5e-3, 0.5, 401)
-    index = int(np.argmin([rms(value) for value in grid]))
-    if index in (0, len(grid) - 1):
-        raise MeasureError(f"the pair's overdrive fits only at the edge of the search, {grid[index]:.3g} V")
-    low, high = math.log(grid[index - 1]), math.log(grid[index + 1])
-    for _ in range(60):
-        first, second = low + 0.382 * (high - low), low + 0.618 * (high - low)
-        if rms(math.exp(first)) < rms(math.exp(second)):
-            high = second
-        else:
-            low = first
-    v_ov = math.exp(0.5 * (low + high))
+    v_ov = grid_minimum(rms, np.geomspace(5e-3, 0.5, 401), "the pair's overdrive", "V")
     error = rms(v_ov)
     if not error < 0.05 * v_ov:
         raise MeasureError(f"a square-law pair fits the pair's source only to {error * 1e3:.3g} mV rms")
@@ -211,18 +218,9 @@ def fit_tail(frequencies, values):
         solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
         return solution, float(np.sqrt(np.mean((matrix @ solution - target) ** 2)))
 
-    grid = np.geomspace(0.1 / frequencies.max(), 10 / frequencies.min(), 241)
-    index = int(np.argmin([solve(value)[1] for value in grid]))
-    if index in (0, len(grid) - 1):
-        raise MeasureError(f"the bias line's time constant fits only at the edge of the search, {grid[index]:.3g} s")
-    low, high = math.log(grid[index - 1]), math.log(grid[index + 1])
-    for _ in range(60):
-        first, second = low + 0.382 * (high - low), low + 0.618 * (high - low)
-        if solve(math.exp(first))[1] < solve(math.exp(second))[1]:
-            high = second
-        else:
-            low = first
-    tau_bias = math.exp(0.5 * (low + high))
+    tau_bias = grid_minimum(lambda value: solve(value)[1],
+                            np.geomspace(0.1 / frequencies.max(), 10 / frequencies.min(), 241),
+                            "the bias line's time constant", "s")
     (static, coupling, tau_tail), rms = solve(tau_bias)
     if not (coupling > 0 and tau_tail > 0):
         raise MeasureError(f"the pair's source gives a coupling of {coupling:.3g} and a lag of {tau_tail:.3g} s")
