@@ -960,6 +960,9 @@ Precharge error after an overload
 Boost nets coupled along full-height spines
    The slew boost's first layout gave a precharge error of -44.7 mV at tt, against -0.2 mV on the schematic. Every metal3 spine ran the full height of the cell, and the boost's four nets sat side by side at the right of the spine list, next to ``vclamp``. Extraction gave each 86 to 96 fF, with 31 fF between ``boost_p`` and ``boost_n``, 28 fF between the push and rise gates and 17 fF from ``boost_p`` to ``vclamp``. In copies of the schematic run, the couplings alone moved the error to 18.1 mV and the loads alone to -23.3 mV, because ``boost_p`` then rose in 40 ns instead of 8 ns and the push came late and overshot. In the boost's layout each spine was then cut to run only between the rows that it joins, and a port's spine on to its label, which left the boost's nets at 35 to 49 fF. That layout is not in the project (attempt 4 above).
 
+Attempts written into the row itself
+   The first CI run with the four attempts written as text into the row's ``out_of_reach`` list reported the row as an error ("there is no file input clamp at ..."), because ``out_of_reach`` names the files that hold the records of attempts. The attempts stay in this section, and the row stays on ``signoff/pending`` with its figures.
+
 Input below ground saturated stage1
    On the buffer alone, driven from an ideal source that steps to 0.5 V, ``stage1`` rises to vdd at a -0.3 V input, and the output needs 154, 192 and 114 ns to come within 10 mV at tt, ss_cold and ff_hot, against 40, 52 and 31 ns from 0.25 V. With ``MCLST`` it needs 94, 121 and 64 ns. Its leakage at ff_hot raises the output by 22 uV at a 0.25 V input, which is why ``chanoffset`` reads 0.042 mV there. Wider or longer clamps were weaker or leaked more (1/2: 106 ns at tt and 17 uV). The bench cannot connect a channel below -0.1 V, so this case has no row.
 
