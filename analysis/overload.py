@@ -1,8 +1,8 @@
 import os
 import sys
 
-from analysis.measure import MeasureError, crossings, figure, read_wrdata, settling_time, value_at
-from analysis.settle import FINAL_DELAY, TOLERANCE, precharge_error, ready_error
+from analysis.measure import MeasureError, crossings, figure, read_wrdata, value_at
+from analysis.settle import judge_changes
 
 COLUMNS = ["v(out)", "v(lowout)", "v(sw0)", "v(sw1)", "v(sw2)", "v(ready)", "v(xdut.muxo)", "v(xlow.muxo)",
            "v(vpre)", "v(lowvpre)", "v(src1)"]
@@ -79,22 +79,10 @@ def main(folder):
     time, columns = read_wrdata(os.path.join(folder, "overload.txt"), COLUMNS)
     threshold = 0.5 * max(columns["v(sw0)"])
     start = change(time, columns, threshold)
-    settling = {}
-    ready = {}
-    precharge = {}
-    for name, record in macros(columns).items():
-        settling[name] = settling_time(time, record["v(out)"], start, start + FINAL_DELAY, TOLERANCE)
-        ready[name] = ready_error(time, record, start, threshold)
-        precharge[name] = precharge_error(time, record, start)
-        figure(f"settling_{name}_ns", settling[name] * 1e9)
-        figure(f"ready_error_{name}_mv", ready[name] * 1e3)
-        figure(f"precharge_error_{name}_mv", precharge[name] * 1e3)
+    judge_changes(time, {name: (record, start) for name, record in macros(columns).items()}, threshold)
     shift = shifts(time, columns, threshold)
     for name in ("high", "low"):
         figure(f"shift_{name}_mv", shift[name] * 1e3)
-    figure("settling_ns", max(settling.values()) * 1e9)
-    figure("ready_error_mv", max(ready.values()) * 1e3)
-    figure("precharge_error_mv", max(precharge.values(), key=abs) * 1e3)
     figure("shift_mv", max(shift.values(), key=abs) * 1e3)
 
 

@@ -33,22 +33,28 @@ def precharge_error(time, columns, start):
     return value_at(time, columns["v(xdut.muxo)"], when) - value_at(time, columns["v(vpre)"], when)
 
 
-def main(folder):
-    time, columns = read_wrdata(os.path.join(folder, "settle.txt"), COLUMNS)
-    threshold = 0.5 * max(columns["v(sw0)"])
+def judge_changes(time, changes, threshold):
+    """Settling, ready error and precharge error of each change {name: (record, connect)}, then the worst."""
     settling = {}
     ready = {}
     precharge = {}
-    for name, start in connects(time, columns, threshold).items():
-        settling[name] = settling_time(time, columns["v(out)"], start, start + FINAL_DELAY, TOLERANCE)
-        ready[name] = ready_error(time, columns, start, threshold)
-        precharge[name] = precharge_error(time, columns, start)
+    for name, (record, start) in changes.items():
+        settling[name] = settling_time(time, record["v(out)"], start, start + FINAL_DELAY, TOLERANCE)
+        ready[name] = ready_error(time, record, start, threshold)
+        precharge[name] = precharge_error(time, record, start)
         figure(f"settling_{name}_ns", settling[name] * 1e9)
         figure(f"ready_error_{name}_mv", ready[name] * 1e3)
         figure(f"precharge_error_{name}_mv", precharge[name] * 1e3)
     figure("settling_ns", max(settling.values()) * 1e9)
     figure("ready_error_mv", max(ready.values()) * 1e3)
     figure("precharge_error_mv", max(precharge.values(), key=abs) * 1e3)
+
+
+def main(folder):
+    time, columns = read_wrdata(os.path.join(folder, "settle.txt"), COLUMNS)
+    threshold = 0.5 * max(columns["v(sw0)"])
+    changes = {name: (columns, start) for name, start in connects(time, columns, threshold).items()}
+    judge_changes(time, changes, threshold)
 
 
 if __name__ == "__main__":
