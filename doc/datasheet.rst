@@ -293,7 +293,7 @@ Every figure below comes from the ``.ci/run`` of 2026-12-25 on a clean clone of 
      - mV
      - ``offset``, extracted; limit 6 mV
    * - Channel-to-channel offset
-     - all eight channels at 0.5 V
+     - each channel at 0.25 V and at 0.75 V from 10 kOhm, the other seven at the opposite end; spread of out - in over the sixteen readings
      -
      -
      - 0.045
@@ -307,7 +307,7 @@ Every figure below comes from the ``.ci/run`` of 2026-12-25 on a clean clone of 
      - mV
      - ``inl``, extracted; limit 0.49 mV
    * - Output noise on 2 pF
-     - all sources, to 1 GHz
+     - all sources, 1 kHz to 1 GHz, across 2 pF of a bottom-plate sampler (bottom switch nfet 2/0.15 closed while tracking); a top-plate sampler sees more
      - 108.6
      - 135.3
      - 161.4
@@ -498,7 +498,7 @@ The ``model`` bench sets every parameter from block runs of the switch and the b
      - 35
      - ``make model-pulse``
 
-The model's noise is an estimate: ngspice's devices make no noise in a transient run, so the model adds the ``noise`` bench's .noise figure at its corner as a seeded Gaussian level at the buffer's input. The transistor pulse bench is noiseless and keeps every change within 1 LSB. With the estimated noise, about 1 change in 270 at tt and 1 in 69 at ff_hot spreads its three codes over 2 LSB, because the noise (135 and 161 uV rms) is above the 100 uV row (open, see below).
+The model's noise is an estimate: ngspice's devices make no noise in a transient run, so the model adds the ``noise`` bench's .noise figure at its corner as a seeded Gaussian level at the buffer's input. The transistor pulse bench is noiseless and keeps every change within 1 LSB. With the estimated noise, about 1 change in 270 at tt and 1 in 69 at ff_hot spreads its three codes over 2 LSB, because the noise (135 and 161 uV rms across 2 pF of a bottom-plate sampler, whose bottom switch, nfet 2/0.15, stays closed while tracking) is above the 100 uV row (open, see below). A top-plate sampler sees more noise, and more changes spread over 2 LSB.
 
 Sequencer implementation
 ------------------------

@@ -205,3 +205,8 @@ The drawn core was reviewed with the buffer and the bias cell extracted, by simu
      - serious
      - The switch model gives each side the charge measured as a switch closes with both sides held. The follower is fitted on its 20 mV step and its 0.25 V steps from the precharge level together, with slewing. The pair's common source is a node with its measured capacitance, and the tail current follows the bias line's recovery from the tail's swing, both measured in the buffer's block run. No parameter is set by hand.
      - ``model`` under ``model_settling`` (10%): 7.0, 6.7 and 2.9% at tt, ss_cold and ff_hot, buffer and bias extracted, short of the 5% aimed at on the way down at tt and ss_cold; ``tests/test_channel.py`` checks the compiled model against the fitted functions.
+   * - 33
+     - The datasheet named no sampling network for the noise figure and gave the channel offset's conditions as no run had them.
+     - minor
+     - Both conditions now state the bench: bottom-plate sampler; each level against the opposite end.
+     - ``noise``, ``chanoffset``.

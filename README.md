@@ -31,7 +31,7 @@ Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of co
 | shift of a converting channel, an off channel at vdd + 0.3 V or -0.3 V (project) | 0.24 mV max | 0.000012 | 0.000014 | -0.00039 | met |
 | buffer offset, \|mean\| + 3 sigma, 30 samples | 6 mV max | 4.86 | | | met |
 | buffer offset at the extreme corners, 30 samples (project) | 6 mV max | | 4.28 | 5.58 | met |
-| channel-to-channel offset | 0.24 mV max | | | 0.045 | met |
+| channel-to-channel offset: spread of out - in, each channel at 0.25 and 0.75 V, the others at the opposite end | 0.24 mV max | | | 0.045 | met |
 | endpoint INL | 0.49 mV max | 0.0048 | 0.0082 | 0.0070 | met |
 | wake-up to 0.24 mV (3 us aimed at) | 5 us max | 2.835 | 2.843 | 2.824 | met, within the aim |
 | output error as `ready` rises after wake-up (project) | 0.24 mV max | 0.019 | 0.026 | 0.020 | met |
@@ -52,13 +52,13 @@ Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of co
 | routed sequencer on the kit's cells, failed wake-ups with `pd` at -10, 0, +10 ps of a clock edge (project) | 0 | 0 | 0 | 0 | met |
 | model against transistors, settling error | 10% max | 7.0 | 6.7 | 2.9 | met |
 | model settling time (project) | 250 ns max | 109.1 | 114.2 | 96.0 | met |
-| output noise on 2 pF (project, .noise estimate) | 100 uV max | 135.3 | 108.6 | 161.4 | missed, pending |
+| output noise across 2 pF of a bottom-plate sampler; a top-plate sampler sees more (project, .noise estimate) | 100 uV max | 135.3 | 108.6 | 161.4 | missed, pending |
 | endpoint INL, stretch | 0.24 mV max | 0.0048 | 0.0082 | 0.0070 | met, gates nothing |
 | model SINAD, 99.85 kHz at 1 MS/s, 10 bits, with the estimated noise, stretch | 59 dB min | 58.97 | 59.99 | 58.25 | missed at tt and ff_hot, gates nothing |
 
 Corners: tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C with high passives; ff_hot is 1.98 V, 85 C with low passives. Figures left empty were not simulated at that corner, because the row is defined at fewer corners. The overload rows take the worse of two changes: from a channel at vdd + 0.3 V, connected for 5 us, to one at 0.25 V, and from a channel at 0.05 V to one at 0.75 V with an off channel at -0.3 V (`overload` bench). `signoff/buffer.toml` and `signoff/bias.toml` end SIGNOFF PASS: DRC clean and LVS matched for both cells, and the planted fault `tests/faults/centroid.patch` (one finger of the input pair wired across the centroid) fails LVS of the buffer. The main configuration ends SIGNOFF OPEN, with the noise row and the precharge error after an overload open in `signoff/pending`, and catches its three planted faults: `tests/faults/startup_gate.patch` by `startup_current` (0.0000067 uA at ss_cold), `tests/faults/precharge_overlap.patch` (`pre` and the new switch on in the same half cycle) by `logic_bench` (4338 failed comparisons) and `tests/faults/compensation.patch` (four times the compensation capacitor, in the schematic and the layout script) by `model_settling_time` (359 to 620 ns).
 
-Other figures of the same run: buffer unity-gain frequency 19.6, 17.1 and 22.2 MHz and open-loop gain 88.1, 89.7 and 85.6 dB (tt, ss_cold, ff_hot); input pair 197 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; offset mean -0.66 mV and sigma 1.40 mV at tt over 30 samples; settling after an overload 113.4, 99.9 and 104.2 ns from the top rail and 107.4, 113.7 and 94.9 ns from 0.05 V, with `muxo - vpre` of -27.6, -29.9 and -18.3 mV and of 8.1, 40.9 and 2.9 mV; active current 272.2 uA at ff_hot (260.5 uA the macro, 11.7 uA the sequencer; no row at ff_hot); the sequencer's current in power-down 0.123 uA at tt and 0.189 uA at ff_hot with the clock running, which the clock gate's input draws; pin capacitance 0.56 to 0.65 pF and `muxo` capacitance 0.42 to 0.43 pF; bias current as the supply passes 1.62 V 8.72 to 12.60 uA over the three corners and the ramp and brown-out cases. Model: first-stage unity-gain frequency fitted to 17.52, 13.88 and 22.92 MHz; SFDR 82.2, 84.5 and 82.5 dB and ENOB 9.50, 9.67 and 9.38; the `noise` bench's probability that three conversions spread over 2 LSB or more, 1 change in 269, 2739 and 69. Flow: setup slack 16.44 ns (slow) and 17.89 ns (fast), hold slack 0.652 and 0.196 ns, 79 s of wall time.
+Other figures of the same run: buffer unity-gain frequency 19.6, 17.1 and 22.2 MHz and open-loop gain 88.1, 89.7 and 85.6 dB (tt, ss_cold, ff_hot); input pair 197 mV above saturation at a 0.25 V input at ff_hot; tail 134 mV above saturation at a 0.75 V input at ss_cold; offset mean -0.66 mV and sigma 1.40 mV at tt over 30 samples; settling after an overload 113.4, 99.9 and 104.2 ns from the top rail and 107.4, 113.7 and 94.9 ns from 0.05 V, with `muxo - vpre` of -27.6, -29.9 and -18.3 mV and of 8.1, 40.9 and 2.9 mV; active current 272.2 uA at ff_hot (260.5 uA the macro, 11.7 uA the sequencer; no row at ff_hot); the sequencer's current in power-down 0.123 uA at tt and 0.189 uA at ff_hot with the clock running, which the clock gate's input draws; pin capacitance 0.56 to 0.65 pF and `muxo` capacitance 0.42 to 0.43 pF; bias current as the supply passes 1.62 V 8.72 to 12.60 uA over the three corners and the ramp and brown-out cases. Model: first-stage unity-gain frequency fitted to 17.52, 13.88 and 22.92 MHz; SFDR 82.2, 84.5 and 82.5 dB and ENOB 9.50, 9.67 and 9.38; the `noise` bench's probability, with its bottom-plate sampler, that three conversions spread over 2 LSB or more, 1 change in 269, 2739 and 69. Flow: setup slack 16.44 ns (slow) and 17.89 ns (fast), hold slack 0.652 and 0.196 ns, 79 s of wall time.
 
 Timing
 ------
@@ -167,4 +167,4 @@ The last crossing run, with the buffer and bias extracted but before the buffer'
 Open items
 ----------
 
-`signoff/pending` holds two items, each missed after recorded attempts (`doc/design_notes.rst`). The output noise row, the project's own, is missed at every corner (135.3, 108.6 and 161.4 uV against 100 uV, three attempts). With that noise the model spreads the three codes of about 1 change in 270 at tt and 1 in 69 at ff_hot over 2 LSB, while the noiseless transistor pulse test keeps every change within 1 LSB; the model's SINAD stretch row is missed at tt and ff_hot for the same reason. The project's row on `muxo - vpre` before the connect that follows an overloaded channel is missed at every corner (-27.6, 40.9 and -18.3 mV against 10 mV, four attempts), because the output is still returning from the clamped level, or rising from a channel at 0.05 V, when `pre` falls. That change still settles within 114 ns and its first conversion is within 0.161 mV. The channel, pad and precharge cells and the macro's top level are not drawn yet, so they are simulated as schematics with estimated wire loads, and the routed sequencer is simulated without its wire parasitics. A channel connected below 0.05 V is not simulated, because ngspice stops once the pin diode passes 0.1 V of forward bias. No ESD strike is simulated.
+`signoff/pending` holds two items, each missed after recorded attempts (`doc/design_notes.rst`). The output noise row, the project's own, is missed at every corner (135.3, 108.6 and 161.4 uV against 100 uV, three attempts), across 2 pF of a bottom-plate sampler whose bottom switch (nfet 2/0.15) stays closed while tracking; a top-plate sampler sees more. With that noise the model spreads the three codes of about 1 change in 270 at tt and 1 in 69 at ff_hot over 2 LSB, while the noiseless transistor pulse test keeps every change within 1 LSB; the model's SINAD stretch row is missed at tt and ff_hot for the same reason. The project's row on `muxo - vpre` before the connect that follows an overloaded channel is missed at every corner (-27.6, 40.9 and -18.3 mV against 10 mV, four attempts), because the output is still returning from the clamped level, or rising from a channel at 0.05 V, when `pre` falls. That change still settles within 114 ns and its first conversion is within 0.161 mV. The channel, pad and precharge cells and the macro's top level are not drawn yet, so they are simulated as schematics with estimated wire loads, and the routed sequencer is simulated without its wire parasitics. A channel connected below 0.05 V is not simulated, because ngspice stops once the pin diode passes 0.1 V of forward bias. No ESD strike is simulated.
