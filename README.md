@@ -148,7 +148,7 @@ make test     # builds the same and runs the tests of the measurements and the s
 
 `make all` also compiles the channel model and runs the sequencer through the stock flow (about a minute).
 
-`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The run of 2026-12-25 on a clean clone of commit c148733 with an empty HOME took 1505 s (25 minutes) of wall time on the 8-core build machine. The longest single runs were `supply` at ff_hot (10.1 minutes) and the gate-level wake-ups of `gatewake` (at most 7.2 minutes each, nine runs), and the spec check of the main configuration took 18 minutes. It ended SIGNOFF PASS on `signoff/bias.toml` and `signoff/buffer.toml` and SIGNOFF OPEN on `signoff/bruinputmux.toml`.
+`.ci/run` installs the packages that it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The run of 2026-12-25 on a clean clone of commit c148733 with an empty HOME took 1505 s (25 minutes) of wall time on the 8-core build machine. The longest single runs were `supply` at ff_hot (10.1 minutes) and the gate-level wake-ups of `gatewake` (at most 7.2 minutes each, nine runs), and the spec check of the main configuration took 18 minutes. It ended SIGNOFF PASS on `signoff/bias.toml` and `signoff/buffer.toml` and SIGNOFF OPEN on `signoff/bruinputmux.toml`. The latest whole run, of 2026-12-25 on a clean clone of commit d981bb5 (c148733 with the channel fits and the overload post refactored, and documents), took 1859 s with an empty HOME, ended the same way, gave every figure of the results table above as printed there, and caught every planted fault.
 
 Sweeps too long for CI are make targets, and their results, misses too, are in `doc/design_notes.rst`:
 
